@@ -26,10 +26,13 @@ xvbpoff vbp EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd
 xtail1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3 x 50 nA
 xtail2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3 x 50 nA
 xtail3 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3 x 50 nA
-xinp first INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=10 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 400 um2, lvt matching needs it
-xinn mirror INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=10 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 400 um2, lvt matching needs it
-xloadd mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 um2 keeps its offset share at half the pair's
-xloado first mirror VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 um2 keeps its offset share at half the pair's
+* The offset reaches VREF times R3(1/R1 + 1/R2), about 5.2, so the pair and its load are large.
+xinp first INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=56 L=14 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 784 um2, about 0.5 mV of offset
+xinn mirror INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=56 L=14 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 784 um2, about 0.5 mV of offset
+xloadd1 mirror mirror loadd VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two in series, 400 um2 a side, the kit has no nfet model past L=20
+xloadd2 loadd mirror VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second half of the diode
+xloado1 first mirror loado VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the diode
+xloado2 loado mirror VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the diode
 xfirstoff first enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds xdrive off
 
 * output stage

@@ -1,28 +1,37 @@
 * erdo_bgr: Banba sub-1 V bandgap core, mirror, start-up and power-down
 
 * The deck must define res_temp, the simulated temperature in C. ngspice drops the kit's
-* temperature coefficient of res_xhigh_po (its body is a behavioural resistor), so each
-* body length is scaled by the kit's tc1 = -1.47e-3 - 5e-7*Rs, tc2 = 2.7e-6 (tnom 25 C) instead.
+* temperature coefficient of res_xhigh_po (its body is a behavioural resistor), so each body
+* length is scaled by it instead: tc1 = -1.47e-3 and tc2 = 2.7e-6 per K from 25 C, as the body
+* instance of the kit's model gives them, with tc1 moved by -5e-7 per ohm/sq that the corner's
+* sheet resistance lies above its nominal 2000, as the kit's model card gives it.
 * x_amp sits outside this cell: it senses VB (+) and VA (-) and drives VG.
 
 .subckt erdo_bgr VDD VSS EN VG VA VB VBG
-.param rs_sheet = 2000
-.param tc_res = {1 + (-1.47e-3 - 5e-7*rs_sheet)*(res_temp - 25) + 2.7e-6*(res_temp - 25)**2}
-.param l_body = {(38.6 - 0.0592)*tc_res}
+.param tc1_res = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
+.param tc_res = {1 + tc1_res*(res_temp - 25) + 2.7e-6*(res_temp - 25)**2}
+.param l_body = {(19.3 - 0.0592)*tc_res}
 
 * enable inverter
 XMI1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
 XMI2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet width
 
-* mirror, three branches of two series devices
-* Each branch is 216 um2 at an overdrive near 0.23 V, so sigma(dI/I) is about 0.35% from the
-* kit's 5.9 mV*um. L stops at 20 um in the kit's bins, hence the series pairs.
-XMA1 NMA VG VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch A, upper
-XMA2 VA VG NMA VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch A, lower
-XMB1 NMB VG VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch B, upper
-XMB2 VB VG NMB VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch B, lower
-XMC1 NMC VG VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output branch, upper
-XMC2 VBG VG NMC VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output branch, lower
+* mirror, three branches of four series devices
+* Each branch is 432 um2 at an overdrive near 0.4 V, so sigma(dI/I) is about 0.25% from the
+* kit's 5.9 mV*um, and the output branch's error reaches VREF as about 2 mV. L stops at 20 um
+* in the kit's bins, hence the series devices.
+XMA1 NMA1 VG VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch A
+XMA2 NMA2 VG NMA1 VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch A
+XMA3 NMA3 VG NMA2 VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch A
+XMA4 VA VG NMA3 VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch A
+XMB1 NMB1 VG VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch B
+XMB2 NMB2 VG NMB1 VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch B
+XMB3 NMB3 VG NMB2 VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch B
+XMB4 VB VG NMB3 VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; branch B
+XMC1 NMC1 VG VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output branch
+XMC2 NMC2 VG NMC1 VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output branch
+XMC3 NMC3 VG NMC2 VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output branch
+XMC4 VBG VG NMC3 VDD sky130_fd_pr__pfet_01v8 W=6 L=18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output branch
 
 * PNPs, 1:8
 XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W0p68L0p68 ; unit emitter, VEB1
@@ -35,17 +44,17 @@ XQ2F VSS VSS VE2 sky130_fd_pr__pnp_05v5_W0p68L0p68 ; Q2
 XQ2G VSS VSS VE2 sky130_fd_pr__pnp_05v5_W0p68L0p68 ; Q2
 XQ2H VSS VSS VE2 sky130_fd_pr__pnp_05v5_W0p68L0p68 ; Q2
 
-* resistors, 0.69 um strips of 38.6 um (122 kOhm each)
-* R1 : R2 : R3 = 3 : 28 : 14 strips. R2/R1 nulls the slope with the coefficient restored, and
+* resistors, 0.69 um strips of 19.3 um (61 kOhm each)
+* R1 : R2 : R3 = 6 : 57 : 28 strips. R2/R1 nulls the slope with the coefficient restored, and
 * R3/R2 sets VBG near 0.600 V, with 0.35 uA a branch. Each resistor is one kit device as long as
 * its strips in series, as the kit's LVS rules merge them. One device draws the same mismatch
 * as its strips together, and keeps ngspice to one behavioural body a resistor, which is what
 * the long refresh runs spend their time on. The heads of the inner strips are left out, 0.15%
 * of each resistor and 0.05% of R2/R1.
-XR1 VB VE2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 3*l_body} ; R1, VT ln8 over R1 is the PTAT part of the branch current
-XR2A VA VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 28*l_body} ; R2A, VEB1 over R2 is the CTAT part
-XR2B VB VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 28*l_body} ; R2B, equal to R2A
-XR3 VBG VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 14*l_body} ; R3 turns the branch current into VBG
+XR1 VB VE2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 6*l_body} ; R1, VT ln8 over R1 is the PTAT part of the branch current
+XR2A VA VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 57*l_body} ; R2A, VEB1 over R2 is the CTAT part
+XR2B VB VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 57*l_body} ; R2B, equal to R2A
+XR3 VBG VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 28*l_body} ; R3 turns the branch current into VBG
 
 * power-down
 XMD1 VG EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the mirror off while x_amp's output floats in sleep
@@ -57,7 +66,8 @@ XMD1 VG EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 p
 * Miller loop in hand; a kick straight on VG dragged x_amp's first stage below VSS and the loop lost
 * the core again. MS1's copy of the mirror current charges Z, and the injector turns off once Z
 * nears VDD, so nothing flows once the loop runs. Z is cleared while EN is low.
-XMS1 Z VG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a seventh of a branch's W/L, charges Z
+XMS1A NZ VG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with XMS1B a seventh of a branch's W/L, charges Z
+XMS1B Z VG NZ VDD sky130_fd_pr__pfet_01v8 W=0.42 L=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second half of the copy
 XMS7 VSS Z VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 70 fF on Z, the injector stays on for a microsecond or more of full mirror current
 XMS2 Z ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears Z in sleep
 XMS5 NS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeps the injector off in sleep

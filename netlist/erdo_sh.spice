@@ -42,10 +42,4 @@ XChold8 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XChold9 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XChold10 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
-* wire loads, estimates until extraction
-* estimate: switch to Cs array wiring
-Cwire_vs VS VSS 20f
-* estimate: Ch array and the route to the VREF pin
-Cwire_vref VREF VSS 50f
-
 .ends erdo_sh

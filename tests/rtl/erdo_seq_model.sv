@@ -32,16 +32,17 @@ module erdo_seq_model (
     always @* begin
         if (pd)
             {en, samp, share} = 3'b000;
-        else if (cycles < 5)
+        else if (cycles < 6)
             case (cycles)
                 0, 1:    {en, samp, share} = 3'b100;
                 2:       {en, samp, share} = second_half ? 3'b111 : 3'b110;
-                3:       {en, samp, share} = 3'b111;
+                3, 4:    {en, samp, share} = 3'b111;
                 default: {en, samp, share} = 3'b101;
             endcase
         else
             case (cycles % FRAME)
-                0, 1:    {en, samp, share} = 3'b110;
+                0:       {en, samp, share} = second_half ? 3'b110 : 3'b100;
+                1:       {en, samp, share} = 3'b110;
                 2:       {en, samp, share} = second_half ? 3'b101 : 3'b100;
                 default: {en, samp, share} = 3'b000;
             endcase

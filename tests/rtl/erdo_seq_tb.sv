@@ -38,7 +38,7 @@ module erdo_seq_tb;
         do begin
             @(posedge clk);
             #1;
-        end while (cycles < 5 || cycles % FRAME != position);
+        end while (cycles < 6 || cycles % FRAME != position);
         if (second_half)
             @(negedge clk);
     endtask
@@ -107,6 +107,9 @@ module erdo_seq_tb;
         reach_first(4, 0);
         #(HALF / 2.0);
         pulse(1.5 * PERIOD);
+        reach_first(5, 1);
+        #(HALF / 2.0);
+        pulse(0.3 * PERIOD);
 
         // releases next to a falling edge
         reach(50, 0);
