@@ -10,7 +10,7 @@
 .subckt erdo_bgr VDD VSS EN VG VA VB VBG
 .param tc1_res = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
 .param tc_res = {1 + tc1_res*(res_temp - 25) + 2.7e-6*(res_temp - 25)**2}
-.param l_body = {(19.3 - 0.0592)*tc_res}
+.param l_body = {(14.475 - 0.0592)*tc_res}
 
 * enable inverter
 XMI1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
@@ -44,38 +44,35 @@ XQ2F VSS VSS VE2 sky130_fd_pr__pnp_05v5_W0p68L0p68 ; Q2
 XQ2G VSS VSS VE2 sky130_fd_pr__pnp_05v5_W0p68L0p68 ; Q2
 XQ2H VSS VSS VE2 sky130_fd_pr__pnp_05v5_W0p68L0p68 ; Q2
 
-* resistors, 0.69 um strips of 19.3 um (61 kOhm each)
-* R1 : R2 : R3 = 6 : 57 : 28 strips. R2/R1 nulls the slope with the coefficient restored, and
+* resistors, 0.69 um strips of 14.475 um (46 kOhm each)
+* R1 : R2 : R3 = 8 : 76 : 37 strips. R2/R1 nulls the slope with the coefficient restored, and
 * R3/R2 sets VBG near 0.600 V, with 0.35 uA a branch. Each resistor is one kit device as long as
 * its strips in series, as the kit's LVS rules merge them. One device draws the same mismatch
 * as its strips together, and keeps ngspice to one behavioural body a resistor, which is what
 * the long refresh runs spend their time on. The heads of the inner strips are left out, 0.15%
 * of each resistor and 0.05% of R2/R1.
-XR1 VB VE2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 6*l_body} ; R1, VT ln8 over R1 is the PTAT part of the branch current
-XR2A VA VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 57*l_body} ; R2A, VEB1 over R2 is the CTAT part
-XR2B VB VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 57*l_body} ; R2B, equal to R2A
-XR3 VBG VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 28*l_body} ; R3 turns the branch current into VBG
+XR1 VB VE2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 8*l_body} ; R1, VT ln8 over R1 is the PTAT part of the branch current
+XR2A VA VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 76*l_body} ; R2A, VEB1 over R2 is the CTAT part
+XR2B VB VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 76*l_body} ; R2B, equal to R2A
+XR3 VBG VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 37*l_body} ; R3 turns the branch current into VBG
 
 * power-down
-XMD1 VG EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the mirror off while x_amp's output floats in sleep
+XMD1 VG EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the mirror off in sleep; it must lift the 11 pF of VG to VDD within a 1 us power-down, or Z charges at the next wake before the core runs
 
-* start-up, a current into VA on each wake until the mirror has run a while
-* At zero current VA and VB both sit at VSS, where x_amp's offset alone would set the sign of its
-* drive. The injector sources about 0.2 uA into VA from the release, which puts VA above VB at any
-* core current below the operating point, so x_amp pulls VG down at its own pace and keeps its
-* Miller loop in hand; a kick straight on VG dragged x_amp's first stage below VSS and the loop lost
-* the core again. MS1's copy of the mirror current charges Z, and the injector turns off once Z
-* nears VDD, so nothing flows once the loop runs. Z is cleared while EN is low.
-XMS1A NZ VG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with XMS1B a seventh of a branch's W/L, charges Z
-XMS1B Z VG NZ VDD sky130_fd_pr__pfet_01v8 W=0.42 L=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second half of the copy
-XMS7 VSS Z VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 70 fF on Z, the injector stays on for a microsecond or more of full mirror current
-XMS2 Z ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears Z in sleep
+* start-up, a current into VA until VB shows the core running
+* With the PNPs off, VA and VB are both the branch current times R2, so VA - VB stays near zero
+* at any current and x_amp's offset alone decides where the core rests (it once rested at
+* VA = VB = 0.24 V at tt). The injector sources into VA while X is high, which puts VA above VB,
+* so x_amp pulls VG down at its own pace. MS3 pulls X down once VB passes its threshold, which
+* only the mirror's current can bring about, and MS1's copy of that current holds X up below it.
+* Sensing VA failed: the injector alone lifts VA past the threshold, X fell while the mirror was
+* still off, and nothing raised it again. A timer fails too, as the copy current ends it as soon
+* as the mirror conducts at all.
+XMS1A NX VG VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with XMS1B a fourteenth of a branch's current, holds X up
+XMS1B X VG NX VDD sky130_fd_pr__pfet_01v8 W=0.42 L=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; second half of the copy
+XMS2 X EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sets X high in sleep, so every wake starts with the injector on
+XMS3 X VB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses VB, sinks far more than the copy at the working point
 XMS5 NS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeps the injector off in sleep
-XMS6 VA Z NS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; injector, its long channel sets the current. L=20 at this width has a negative Pclm in the ss models
+XMS6 NS X VA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; injector, a follower whose long channel limits the current; off with X low
 
-* wiring, estimates
-CWVA VA VSS 30f ; estimate, VA runs to x_amp's large input device
-CWVB VB VSS 30f ; estimate
-CWVG VG VSS 20f ; estimate, VG spans the mirror
-CWVBG VBG VSS 20f ; estimate, VBG runs to x_buf
 .ends erdo_bgr
