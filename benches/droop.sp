@@ -1,7 +1,9 @@
 * Erdo hold droop over one sleep
 
 * The leakage currents here are femtoamps, so the current tolerance is set far below the default 1 pA.
-.option gmin=1e-15 abstol=1e-17 vntol=1e-10 reltol=1e-6
+* vntol keeps its default. At 1e-10 the operating point failed at cold corners on x_buf's sleeping
+* mirror node, and ngspice went on from a transient operating point without the .ic values.
+.option gmin=1e-15 abstol=1e-17 reltol=1e-6
 
 Vdd vdd 0 {vdd}
 
@@ -37,28 +39,40 @@ setplot const
 let vref_change = -1e30
 let vs_change = -1e30
 let vref_change_gmin16 = -1e30
+let vref_start = -1e30
+let vs_start = -1e30
+let vref_start_gmin16 = -1e30
+let vs_start_gmin16 = -1e30
 let cs_pf = -1e30
 let ch_pf = -1e30
 
 * one sleep at gmin 1e-15
 tran 10u 10.01m 0 100u
-let dvref = v(vref) - v(vref)[0]
-let dvs = v(xhold.vs) - v(xhold.vs)[0]
+let vref_first = v(vref)[0]
+let vs_first = v(xhold.vs)[0]
+let dvref = v(vref) - vref_first
+let dvs = v(xhold.vs) - vs_first
 meas tran vref_sleep find dvref at=10.01m
 meas tran vs_sleep find dvs at=10.01m
 set analysis = $curplot
 setplot const
 let vref_change = {$analysis}.vref_sleep
 let vs_change = {$analysis}.vs_sleep
+let vref_start = {$analysis}.vref_first
+let vs_start = {$analysis}.vs_first
 
 * the same sleep at gmin 1e-16
 option gmin=1e-16
 tran 10u 10.01m 0 100u
-let dvref = v(vref) - v(vref)[0]
+let vref_first = v(vref)[0]
+let vs_first = v(xhold.vs)[0]
+let dvref = v(vref) - vref_first
 meas tran vref_sleep_gmin16 find dvref at=10.01m
 set analysis = $curplot
 setplot const
 let vref_change_gmin16 = {$analysis}.vref_sleep_gmin16
+let vref_start_gmin16 = {$analysis}.vref_first
+let vs_start_gmin16 = {$analysis}.vs_first
 option gmin=1e-15
 
 * Cs and Ch
@@ -80,7 +94,17 @@ let ch_pf = {$analysis}.c_node
 
 let complete = (vref_change gt -1e29) * (vs_change gt -1e29) * (vref_change_gmin16 gt -1e29)
 let complete = complete * (cs_pf gt -1e29) * (ch_pf gt -1e29)
+let complete = complete * (vref_start gt -1e29) * (vs_start gt -1e29)
+let complete = complete * (vref_start_gmin16 gt -1e29) * (vs_start_gmin16 gt -1e29)
 if complete eq 1
+  * Both sleeps must start from the .ic values. A failed operating point falls back to a
+  * transient one that drops them, and the figures then describe a hold node still settling.
+  let start_error_mv = 1000*max(max(abs(vref_start - 0.6), abs(vs_start - 0.6)), max(abs(vref_start_gmin16 - 0.6), abs(vs_start_gmin16 - 0.6)))
+  print vref_start vs_start vref_start_gmin16 vs_start_gmin16 start_error_mv
+  if start_error_mv gt 1
+    echo "ERROR: droop's sleeps start $&start_error_mv mV away from 0.600 V, so the operating point lost the .ic values"
+    quit 1
+  end
   * Droop is positive when VREF falls. The held shift is judged by its size, so shift_mv
   * is the magnitude and droop_uv keeps the sign.
   let droop_uv = -vref_change*1e6

@@ -1,20 +1,23 @@
 * erdo_ota block bench, buffer configuration
-.include ../netlist/erdo_ota.spice
-.include ../netlist/erdo_sh.spice
 .option gmin=1e-15 noinit method=gear
+.param res_temp=27
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 vlogic high 0 {vdd}
 
+* bias, erdo_bias on for the whole run
+* The beta multiplier also has a solution with no current, so the operating point is led away
+* from it and VBN is checked.
+xbias vdd vss high vbn erdo_bias
+.nodeset v(vbn)=0.55
+
 * loop gain: follower of 0.600 V on the share network, Middlebrook injection at INN
-ibias_loop vdd vbn_loop 100n
-xbias_loop vbn_loop vbn_loop vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vin_loop in_loop_src 0 0.6
 rin_loop in_loop_src in_loop 2meg
 vdut_loop vdd vdd_loop 0
-xloop vdd_loop vss high vbn_loop in_loop inn_loop out_loop erdo_ota
+xloop vdd_loop vss high vbn in_loop inn_loop out_loop erdo_ota
 vinj_loop inn_loop out_loop dc 0 ac 1
 iinj_loop vss out_loop dc 0 ac 0
 vshare_loop share_loop 0 0
@@ -23,17 +26,13 @@ xsh_loop vdd vss high share_loop out_loop vref_loop erdo_sh
 xgate_loop vdd vref_loop vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=13 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * source current: output held at 0.600 V, input overdriven by 0.2 V
-ibias_source vdd vbn_source 100n
-xbias_source vbn_source vbn_source vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ven_source en_source 0 {vdd}
 vinp_source inp_source 0 0.8
 vinn_source inn_source 0 0.6
 vout_source out_source 0 0.6
-xsource vdd vss en_source vbn_source inp_source inn_source out_source erdo_ota
+xsource vdd vss en_source vbn inp_source inn_source out_source erdo_ota
 
 * wake: EN rises at 10 us and falls at 210 us, Cs starts at 0 V
-ibias_wake vdd vbn_wake 100n
-xbias_wake vbn_wake vbn_wake vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ven_wake en_wake_src 0 pwl(0 0 10u 0 10.002u {vdd} 210u {vdd} 210.002u 0)
 ren_wake en_wake_src en_wake 2k
 vclamp_wake clamp_wake_src 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 210u 0 210.002u {vdd})
@@ -41,7 +40,7 @@ rclamp_wake clamp_wake_src clamp_wake 2k
 vin_wake in_wake_src 0 0.6
 rin_wake in_wake_src in_wake 2meg
 vdut_wake vdd vdd_wake 0
-xwake vdd_wake vss en_wake vbn_wake in_wake out_wake out_wake erdo_ota
+xwake vdd_wake vss en_wake vbn in_wake out_wake out_wake erdo_ota
 xclamp_wake out_wake clamp_wake vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vshare_wake share_wake 0 0
 xsh_wake vdd vss high share_wake out_wake vref_wake erdo_sh
@@ -49,9 +48,17 @@ xgate_wake vdd vref_wake vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=13 nf=1 ad=3.48 
 
 .control
 set num_threads=1
+alterparam res_temp = $temp
+reset
 
 * operating point
 op
+let vbn_v = v(vbn)
+if vbn_v < 0.3
+  echo "error: erdo_bias is off, VBN = $&vbn_v V"
+  quit 1
+end
+set vbn_v = "$&vbn_v"
 let vdd_v = v(high)
 set vdd_v = "$&vdd_v"
 let vout_dc = v(out_loop)
@@ -82,8 +89,8 @@ if offset_sigma_mv <= 0
 end
 set offset_sigma_mv = "$&offset_sigma_mv"
 
-* tail headroom at the highest input, 0.74 V
-alter vin_loop dc = 0.74
+* tail headroom at the highest input, the top of VREF's window
+alter vin_loop dc = 0.63
 op
 let tail_margin_mv = -1e9
 let tail_drop_pct = -1e9
@@ -96,6 +103,27 @@ if tail_margin_mv < -1e8 | tail_drop_pct < -1e8
 end
 set tail_margin_mv = "$&tail_margin_mv"
 set tail_drop_pct = "$&tail_drop_pct"
+alter vin_loop dc = 0.6
+
+* input range
+* The top of the range is the input at which the follower draws 2% less than at 0.3 V, which is
+* the tail leaving saturation (the channel-length modulation up to 0.63 V takes under 1%). It is
+* read from the supply current alone, while the device parameters above need the schematic.
+dc vin_loop 0.3 1.5 1m
+if v(vbn)[0] < 0.3
+  echo "error: erdo_bias is off in the input sweep"
+  quit 1
+end
+let idd_loop = abs(i(vdut_loop))
+let idd_rel = idd_loop/idd_loop[0]
+let input_top = -1
+meas dc input_top when idd_rel = 0.98 fall = 1
+if input_top < 0
+  echo "error: the follower's current never fell 2% below its value at 0.3 V"
+  quit 1
+end
+let headroom_mv = 1e3 * (input_top - 0.63)
+set headroom_mv = "$&headroom_mv"
 alter vin_loop dc = 0.6
 
 * output leakage with EN low
@@ -144,6 +172,10 @@ alter vshare_loop dc = 0
 
 * wake and supply current
 tran 20n 300u 0 50n
+if v(vbn)[0] < 0.3
+  echo "error: erdo_bias is off in the wake transient"
+  quit 1
+end
 let settled = 1e3
 let iactive = 1e3
 let isleep = 1e3
@@ -170,6 +202,8 @@ echo "isource_ua = $isource_ua"
 echo "offset_sigma_mv = $offset_sigma_mv"
 echo "tail_margin_mv = $tail_margin_mv"
 echo "tail_drop_pct = $tail_drop_pct"
+echo "headroom_mv = $headroom_mv"
+echo "vbn_v = $vbn_v"
 echo "iout_off_na = $iout_off_na"
 echo "settle_us = $&settle_us"
 echo "iactive_ua = $&iactive_ua"

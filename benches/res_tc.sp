@@ -1,38 +1,57 @@
-* Erdo res_xhigh_po temperature coefficient in ngspice: one strip as drawn, one as our decks restore it
+* Erdo res_xhigh_po temperature coefficient: a strip as drawn, and erdo_bias's resistor as the cell restores it
 
 .param res_temp=27
-.param rs_sheet=2000
-.param tc_res={1 + (-1.47e-3 - 5e-7*rs_sheet)*(res_temp - 25) + 2.7e-6*(res_temp - 25)**2}
 
+* The tolerances are far below the defaults, because the figures are ratios read to 1 ppm.
+.option reltol=1e-6 vntol=1e-12 abstol=1e-18
+
+* simulated temperature, as a voltage
+Btemp temp_sense 0 v={temper}
+Rtemp temp_sense 0 1k
+
+* the corner's sheet resistance, 1 V across an ideal resistor of that value
+Vsheet sheet 0 1
+Rsheet sheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
+
+* a strip as drawn, whose change is its heads' alone
 Vraw raw 0 1
 XRraw raw 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=38.6
-Vfix fix 0 1
-XRfix fix 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + (38.6 - 0.0592)*tc_res}
+
+* erdo_bias with its supply off, 100 nA into its source resistor (about 50 mV)
+Vdd vdd 0 0
+Ven en 0 0
+Xbias vdd 0 en vbn erdo_bias
+Iforce 0 xbias.nr 100n
 
 .control
 set num_threads=1
-foreach t 0 25 70
-  option temp=$t
+set numdgt=12
+
+* results start as sentinels in the const plot
+setplot const
+let rs_sheet = -1
+foreach t 0 27 70
+  let temp_$t = -1e3
+  let r_raw_$t = -1
+  let r_bias_$t = -1
+end
+
+* Reset returns to the header's temperature, so the temperature is set after it.
+foreach t 0 27 70
   alterparam res_temp=$t
   reset
+  option temp=$t
   op
   set analysis = $curplot
   setplot const
-  let r_raw_$t = -1/{$analysis}.vraw#branch
-  let r_fix_$t = -1/{$analysis}.vfix#branch
+  let temp_$t = {$analysis}.v(temp_sense)
+  let r_raw_$t = -1/{$analysis}.i(vraw)
+  let r_bias_$t = {$analysis}.v(xbias.nr)/100n
+  let rs_sheet = -1/{$analysis}.i(vsheet)
 end
 
-* The kit's body coefficient, tc1 = -1.47e-3 - 5e-7*Rs and tc2 = 2.7e-6 (tnom 25 C), from 25 C
-let tc1 = -1.47e-3 - 5e-7*2000
-let kit_0 = 1 + tc1*(0 - 25) + 2.7e-6*625
-let kit_70 = 1 + tc1*45 + 2.7e-6*2025
-let raw_0_pct = 100*(r_raw_0/r_raw_25 - 1)
-let raw_70_pct = 100*(r_raw_70/r_raw_25 - 1)
-let kit_0_pct = 100*(kit_0 - 1)
-let kit_70_pct = 100*(kit_70 - 1)
-let fixed_0_pct = 100*(r_fix_0/r_fix_25 - 1)
-let fixed_70_pct = 100*(r_fix_70/r_fix_25 - 1)
-let restore_err_pct = max(abs(fixed_0_pct - kit_0_pct), abs(fixed_70_pct - kit_70_pct))
-print raw_0_pct raw_70_pct kit_0_pct kit_70_pct fixed_0_pct fixed_70_pct restore_err_pct
+* read by erdo.resistor_tc
+setplot const
+print rs_sheet temp_0 temp_27 temp_70 r_raw_0 r_raw_27 r_raw_70 r_bias_0 r_bias_27 r_bias_70 > res_tc.txt
 .endc
 .end

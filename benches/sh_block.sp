@@ -1,8 +1,4 @@
 * erdo_sh block testbench
-* Run with ngspice -b from a folder holding corner.spice (the kit's models, .temp and .param vdd).
-
-.include corner.spice
-.include ../netlist/erdo_sh.spice
 
 * The leakage currents here are femtoamps, so the current tolerance is set far below the default 1 pA.
 .option gmin=1e-15 abstol=1e-17 vntol=1e-10 reltol=1e-6
@@ -126,7 +122,8 @@ if complete eq 1
   let share_open_fc = vref_share_step*ch_pf*1000
   let share_open_cs_fc = vs_share_step*cs_pf*1000
   let share_net_fc = (vs_share_change*cs_pf + vref_share_change*ch_pf)*1000
-  print sample_open_fc share_open_fc share_open_cs_fc share_net_fc
+  let injection_fc = max(abs(sample_open_fc), abs(share_net_fc))
+  print sample_open_fc share_open_fc share_open_cs_fc share_net_fc injection_fc
   print ron_sample_kohm ron_share_kohm
   print cs_pf ch_pf
   print sample_leak_pa vref_leak_fa

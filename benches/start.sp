@@ -46,6 +46,38 @@ RPD PD_SOURCE PD 1k
 VCLK CLK_SOURCE 0 PULSE(0 {vdd} {t_clock} 5n 5n {period/2 - 5n} {period})
 RCLK CLK_SOURCE CLK 1k
 
+* time points through the wakes
+* The transient's own 1 us cap moved the settling figures by up to 6 us, and a finer cap over the
+* whole run would cost several times the CPU. Each wake instead gets a breakpoint every
+* settle_step from 1 us before its EN edge to 160 us after it, from pulses three steps long whose
+* four corners fall on that grid. Wakes 4 and 5 share one window. Halving settle_step moved every
+* wake's settling by 0.13 us or less at tt, ss and ff (start bench, schematic).
+.param settle_step=0.25u
+.param t_window=161u
+.param t_wake2={t_clock + 329*period}
+.param t_wake4={t_clock + 748*period}
+.param t_wake5={t_share4 + 1u}
+.param t_wake8={t_clock + 1278*period}
+.param t_wake9={t_share8 + 100u}
+.param grid_pulses={ceil(t_window/(3*settle_step))}
+VGRID1 grid1 0 PULSE(0 1 {t_rel1 - 1u} {settle_step} {settle_step} {settle_step} {3*settle_step} {grid_pulses})
+VGRID2 grid2 0 PULSE(0 1 {t_wake2 - 1u} {settle_step} {settle_step} {settle_step} {3*settle_step} {grid_pulses})
+VGRID3 grid3 0 PULSE(0 1 {t_rel3 - 1u} {settle_step} {settle_step} {settle_step} {3*settle_step} {grid_pulses})
+VGRID4 grid4 0 PULSE(0 1 {t_wake4 - 1u} {settle_step} {settle_step} {settle_step} {3*settle_step}
++ {ceil((t_wake5 - t_wake4 + t_window)/(3*settle_step))})
+VGRID6 grid6 0 PULSE(0 1 {t_rel6 - 1u} {settle_step} {settle_step} {settle_step} {3*settle_step} {grid_pulses})
+VGRID7 grid7 0 PULSE(0 1 {t_rel7 - 1u} {settle_step} {settle_step} {settle_step} {3*settle_step} {grid_pulses})
+VGRID8 grid8 0 PULSE(0 1 {t_wake8 - 1u} {settle_step} {settle_step} {settle_step} {3*settle_step} {grid_pulses})
+VGRID9 grid9 0 PULSE(0 1 {t_wake9 - 1u} {settle_step} {settle_step} {settle_step} {3*settle_step} {grid_pulses})
+RGRID1 grid1 0 1k
+RGRID2 grid2 0 1k
+RGRID3 grid3 0 1k
+RGRID4 grid4 0 1k
+RGRID6 grid6 0 1k
+RGRID7 grid7 0 1k
+RGRID8 grid8 0 1k
+RGRID9 grid9 0 1k
+
 * the macro and its load, as in erdo_bench.inc
 X_ERDO VDD 0 CLK PD VREF erdo_core
 XLOAD VDD VREF VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=13 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

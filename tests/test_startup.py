@@ -81,6 +81,30 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(out["settle_us"], settle_of(5e-6) * 1e6, delta=0.15)
         self.assertAlmostEqual(out["dip_pct"], 0.2, places=6)
 
+    def test_unequal_first_wakes(self):
+        # First refreshes are wakes 1, 3, 5, 6, 7 and 9. The crossings fall half a step off the
+        # grid, which moves a slow wake's figure by up to two steps.
+        cases = {
+            "long slowest": ([12e-6, 4e-6, 16e-6, 5e-6, 3e-6, 9e-6, 6e-6, 4.5e-6, 2e-6], 16e-6),
+            "short in sleep slowest": ([12e-6, 4e-6, 7e-6, 5e-6, 3e-6, 9e-6, 14e-6, 4.5e-6, 2e-6], 14e-6),
+            "last slowest": ([6e-6, 4e-6, 7e-6, 5e-6, 3e-6, 9e-6, 8e-6, 4.5e-6, 11e-6], 11e-6),
+        }
+        for name, (taus, slowest) in cases.items():
+            with self.subTest(case=name):
+                time, sig = waveforms(taus, [0.05, 0.2, 0.1, 0.02])
+                out = startup.figures(time, sig, VDD)
+                self.assertAlmostEqual(out["settle_first_us"], settle_of(slowest) * 1e6, delta=0.25)
+                self.assertAlmostEqual(out["settle_us"], settle_of(5e-6) * 1e6, delta=0.25)
+                for number, tau in enumerate(taus, start=1):
+                    self.assertAlmostEqual(out[f"wake{number}_settle_us"], settle_of(tau) * 1e6, delta=0.25)
+
+    def test_slow_regular_wake_stays_out_of_first(self):
+        taus = [6e-6, 4e-6, 7e-6, 15e-6, 3e-6, 9e-6, 8e-6, 4.5e-6, 5e-6]
+        time, sig = waveforms(taus, [0.05, 0.2, 0.1, 0.02])
+        out = startup.figures(time, sig, VDD)
+        self.assertAlmostEqual(out["settle_us"], settle_of(15e-6) * 1e6, delta=0.25)
+        self.assertAlmostEqual(out["settle_first_us"], settle_of(9e-6) * 1e6, delta=0.25)
+
     def test_off_bandgap_counts(self):
         time, sig = waveforms(self.taus, [0.05, 0.2, 0.1, 0.02], vbg_at_sample=(3, 0.0))
         self.assertEqual(startup.figures(time, sig, VDD)["missed"], 1)

@@ -1,0 +1,3 @@
+* erdo_amp test stand-in
+.subckt erdo_amp A B
+.ends erdo_amp

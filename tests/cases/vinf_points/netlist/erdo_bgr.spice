@@ -1,0 +1,3 @@
+* erdo_bgr test stand-in
+.subckt erdo_bgr A B
+.ends erdo_bgr

@@ -1,0 +1,4 @@
+* erdo_core test stand-in
+.subckt erdo_core VDD VSS CLK PD VREF
+.model erdo_seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/erdo_seq_cosim.vvp"]
+.ends erdo_core

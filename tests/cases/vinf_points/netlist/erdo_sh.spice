@@ -1,0 +1,3 @@
+* erdo_sh test stand-in
+.subckt erdo_sh A B
+.ends erdo_sh
