@@ -11,7 +11,9 @@ COSIM_RUN := $(BUILD)/cosim
 
 .PHONY: all cosim-smoke seqbench test typical
 
-all: $(COSIM_VVP)
+all: $(COSIM_VVP) layout layout-netlists
+
+include layout/layout.mk
 
 $(COSIM_VVP): rtl/erdo_seq_cosim.sv $(SEQ_RTL)
 	mkdir -p $(dir $@)

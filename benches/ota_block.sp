@@ -1,4 +1,5 @@
 * erdo_ota block bench, buffer configuration
+.include ../netlist/erdo_tc.spice
 .option gmin=1e-15 noinit method=gear
 .param res_temp=27
 
@@ -10,7 +11,7 @@ vlogic high 0 {vdd}
 * bias, erdo_bias on for the whole run
 * The beta multiplier also has a solution with no current, so the operating point is led away
 * from it and VBN is checked.
-xbias vdd vss high vbn erdo_bias
+xbias vdd vss high vbn erdo_bias tc_res={tc_res_kit}
 .nodeset v(vbn)=0.55
 
 * loop gain: follower of 0.600 V on the share network, Middlebrook injection at INN

@@ -1,4 +1,5 @@
 * Erdo bandgap resistors over temperature, measured through erdo_bgr as the configuration supplies it
+.include ../netlist/erdo_tc.spice
 
 .param res_temp=27
 
@@ -23,7 +24,7 @@ XRraw raw 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=38.6
 Vdd vdd 0 0
 Ven en 0 0
 Vg vg 0 0
-Xbgr vdd 0 en vg va vb vbg erdo_bgr
+Xbgr vdd 0 en vg va vb vbg erdo_bgr tc_res={tc_res_kit}
 Ir3 0 vbg 10n
 Ir2a 0 va 5n
 Ive2 0 xbgr.ve2 5n

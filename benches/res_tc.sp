@@ -1,4 +1,5 @@
 * Erdo res_xhigh_po temperature coefficient: a strip as drawn, and erdo_bias's resistor as the cell restores it
+.include ../netlist/erdo_tc.spice
 
 .param res_temp=27
 
@@ -20,7 +21,7 @@ XRraw raw 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=38.6
 * erdo_bias with its supply off, 100 nA into its source resistor (about 50 mV)
 Vdd vdd 0 0
 Ven en 0 0
-Xbias vdd 0 en vbn erdo_bias
+Xbias vdd 0 en vbn erdo_bias tc_res={tc_res_kit}
 Iforce 0 xbias.nr 100n
 
 .control

@@ -1,4 +1,5 @@
 * Erdo loop stability, with the real bias and the real bandgap
+.include ../netlist/erdo_tc.spice
 .include ../netlist/erdo_bias.spice
 .include ../netlist/erdo_bgr.spice
 .include ../netlist/erdo_amp.spice
@@ -19,9 +20,9 @@ ven en 0 {vdd}
 * solver to the core's second solution near VBG = 0.2 V.
 
 * bandgap loop, broken at VG between x_amp's output and the mirror gates
-xbias_bgr vdd 0 en vbn_bgr erdo_bias
-xcore_bgr vdd 0 en in_bgr va_bgr vb_bgr vbg_bgr erdo_bgr
-xamp_bgr vdd 0 en vbn_bgr vb_bgr va_bgr out_bgr erdo_amp
+xbias_bgr vdd 0 en vbn_bgr erdo_bias tc_res={tc_res_kit}
+xcore_bgr vdd 0 en in_bgr va_bgr vb_bgr vbg_bgr erdo_bgr tc_res={tc_res_kit}
+xamp_bgr vdd 0 en vbn_bgr vb_bgr va_bgr out_bgr erdo_amp tc_res={tc_res_kit}
 xbuf_bgr vdd 0 en vbn_bgr vbg_bgr vbuf_bgr vbuf_bgr erdo_ota
 vinj_bgr in_bgr out_bgr dc 0 ac 0
 iinj_bgr 0 out_bgr dc 0 ac 0
@@ -32,9 +33,9 @@ xload_bgr vdd vref_bgr vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=13 nf=1 ad=3.48 as
 .nodeset v(va_bgr)={0.6916 - 1.8e-3*(res_temp - 27)} v(vb_bgr)={0.6916 - 1.8e-3*(res_temp - 27)} v(in_bgr)={vdd - 1.41} v(vbg_bgr)=0.6 v(vbuf_bgr)=0.6 v(vref_bgr)=0.6
 
 * x_buf sampling: Cs through the sample switch
-xbias_buf_sample vdd 0 en vbn_buf_sample erdo_bias
-xcore_buf_sample vdd 0 en vg_buf_sample va_buf_sample vb_buf_sample vbg_buf_sample erdo_bgr
-xamp_buf_sample vdd 0 en vbn_buf_sample vb_buf_sample va_buf_sample vg_buf_sample erdo_amp
+xbias_buf_sample vdd 0 en vbn_buf_sample erdo_bias tc_res={tc_res_kit}
+xcore_buf_sample vdd 0 en vg_buf_sample va_buf_sample vb_buf_sample vbg_buf_sample erdo_bgr tc_res={tc_res_kit}
+xamp_buf_sample vdd 0 en vbn_buf_sample vb_buf_sample va_buf_sample vg_buf_sample erdo_amp tc_res={tc_res_kit}
 xbuf_buf_sample vdd 0 en vbn_buf_sample vbg_buf_sample in_buf_sample out_buf_sample erdo_ota
 vinj_buf_sample in_buf_sample out_buf_sample dc 0 ac 0
 iinj_buf_sample 0 out_buf_sample dc 0 ac 0
@@ -45,9 +46,9 @@ xload_buf_sample vdd vref_buf_sample vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=13 n
 .nodeset v(va_buf_sample)={0.6916 - 1.8e-3*(res_temp - 27)} v(vb_buf_sample)={0.6916 - 1.8e-3*(res_temp - 27)} v(vg_buf_sample)={vdd - 1.41} v(vbg_buf_sample)=0.6 v(out_buf_sample)=0.6 v(vref_buf_sample)=0.6
 
 * x_buf in the first refresh: Cs, Ch and the 1 pF load through both switches
-xbias_buf_share vdd 0 en vbn_buf_share erdo_bias
-xcore_buf_share vdd 0 en vg_buf_share va_buf_share vb_buf_share vbg_buf_share erdo_bgr
-xamp_buf_share vdd 0 en vbn_buf_share vb_buf_share va_buf_share vg_buf_share erdo_amp
+xbias_buf_share vdd 0 en vbn_buf_share erdo_bias tc_res={tc_res_kit}
+xcore_buf_share vdd 0 en vg_buf_share va_buf_share vb_buf_share vbg_buf_share erdo_bgr tc_res={tc_res_kit}
+xamp_buf_share vdd 0 en vbn_buf_share vb_buf_share va_buf_share vg_buf_share erdo_amp tc_res={tc_res_kit}
 xbuf_buf_share vdd 0 en vbn_buf_share vbg_buf_share in_buf_share out_buf_share erdo_ota
 vinj_buf_share in_buf_share out_buf_share dc 0 ac 0
 iinj_buf_share 0 out_buf_share dc 0 ac 0
@@ -58,9 +59,9 @@ xload_buf_share vdd vref_buf_share vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=13 nf=
 .nodeset v(va_buf_share)={0.6916 - 1.8e-3*(res_temp - 27)} v(vb_buf_share)={0.6916 - 1.8e-3*(res_temp - 27)} v(vg_buf_share)={vdd - 1.41} v(vbg_buf_share)=0.6 v(out_buf_share)=0.6 v(vref_buf_share)=0.6
 
 * x_buf with both switches open (count 2, and E5 to E6)
-xbias_buf_alone vdd 0 en vbn_buf_alone erdo_bias
-xcore_buf_alone vdd 0 en vg_buf_alone va_buf_alone vb_buf_alone vbg_buf_alone erdo_bgr
-xamp_buf_alone vdd 0 en vbn_buf_alone vb_buf_alone va_buf_alone vg_buf_alone erdo_amp
+xbias_buf_alone vdd 0 en vbn_buf_alone erdo_bias tc_res={tc_res_kit}
+xcore_buf_alone vdd 0 en vg_buf_alone va_buf_alone vb_buf_alone vbg_buf_alone erdo_bgr tc_res={tc_res_kit}
+xamp_buf_alone vdd 0 en vbn_buf_alone vb_buf_alone va_buf_alone vg_buf_alone erdo_amp tc_res={tc_res_kit}
 xbuf_buf_alone vdd 0 en vbn_buf_alone vbg_buf_alone in_buf_alone out_buf_alone erdo_ota
 vinj_buf_alone in_buf_alone out_buf_alone dc 0 ac 0
 iinj_buf_alone 0 out_buf_alone dc 0 ac 0

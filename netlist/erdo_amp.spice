@@ -7,9 +7,7 @@
 * The pull-up of the output stage carries 16 units, because VG recovering from an overshoot below
 * its working point slews at that current over 11 pF, and 8 units left the core ringing for 40 us
 * after a wake at tt.
-.subckt erdo_amp VDD VSS EN VBN INP INN OUT
-.param tc1_res = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
-.param tc_res = {1 + tc1_res*(res_temp - 25) + 2.7e-6*(res_temp - 25)**2}
+.subckt erdo_amp VDD VSS EN VBN INP INN OUT tc_res=1
 
 * enable inverter
 xinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, L=0.5 for low sleep leakage

@@ -1,16 +1,12 @@
 * erdo_bgr: Banba sub-1 V bandgap core, mirror, start-up and power-down
 
-* The deck must define res_temp, the simulated temperature in C. ngspice drops the kit's
-* temperature coefficient of res_xhigh_po (its body is a behavioural resistor), so each body
-* length is scaled by it instead: tc1 = -1.47e-3 and tc2 = 2.7e-6 per K from 25 C, as the body
-* instance of the kit's model gives them, with tc1 moved by -5e-7 per ohm/sq that the corner's
-* sheet resistance lies above its nominal 2000, as the kit's model card gives it.
+* Every body length is scaled by tc_res, which erdo_core passes in from erdo_tc.spice, so the
+* kit's resistor coefficient holds at the simulated temperature. Its default of 1 gives the
+* drawn lengths, which signoff reads for LVS.
 * x_amp sits outside this cell: it senses VB (+) and VA (-) and drives VG.
 
-.subckt erdo_bgr VDD VSS EN VG VA VB VBG
-.param tc1_res = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
-.param tc_res = {1 + tc1_res*(res_temp - 25) + 2.7e-6*(res_temp - 25)**2}
-.param l_body = {(14.475 - 0.0592)*tc_res}
+.subckt erdo_bgr VDD VSS EN VG VA VB VBG tc_res=1
+.param l_body = {(14.48 - 0.0592)*tc_res}
 
 * enable inverter
 XMI1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic device
@@ -44,7 +40,7 @@ XQ2F VSS VSS VE2 sky130_fd_pr__pnp_05v5_W0p68L0p68 ; Q2
 XQ2G VSS VSS VE2 sky130_fd_pr__pnp_05v5_W0p68L0p68 ; Q2
 XQ2H VSS VSS VE2 sky130_fd_pr__pnp_05v5_W0p68L0p68 ; Q2
 
-* resistors, 0.69 um strips of 14.475 um (46 kOhm each)
+* resistors, 0.69 um strips of 14.48 um (46 kOhm each), a length the 5 nm grid draws exactly
 * R1 : R2 : R3 = 8 : 76 : 37 strips. R2/R1 nulls the slope with the coefficient restored, and
 * R3/R2 sets VBG near 0.600 V, with 0.35 uA a branch. Each resistor is one kit device as long as
 * its strips in series, as the kit's LVS rules merge them. One device draws the same mismatch
@@ -57,7 +53,7 @@ XR2B VB VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 76*l_body} ; R2B, 
 XR3 VBG VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l={0.0592 + 37*l_body} ; R3 turns the branch current into VBG
 
 * power-down
-XMD1 VG EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the mirror off in sleep; it must lift the 11 pF of VG to VDD within a 1 us power-down, or Z charges at the next wake before the core runs
+XMD1 VG EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the mirror off in sleep; it must lift the 11 pF of VG to VDD within a 1 us power-down, or the start-up sees the mirror run at the next wake before the core does
 
 * start-up, a current into VA until VB shows the core running
 * With the PNPs off, VA and VB are both the branch current times R2, so VA - VB stays near zero

@@ -1,14 +1,9 @@
 * erdo_bias: beta-multiplier bias with start-up and power-down
 
-* The deck must define res_temp, the simulated temperature in C. ngspice drops the kit's
-* temperature coefficient of res_xhigh_po (its body is a behavioural resistor), so each body
-* length is scaled by it instead: tc1 = -1.47e-3 and tc2 = 2.7e-6 per K from 25 C, as the body
-* instance of the kit's model gives them, with tc1 moved by -5e-7 per ohm/sq that the corner's
-* sheet resistance lies above its nominal 2000, as the kit's model card gives it.
+* The body length is scaled by tc_res, which erdo_core passes in from erdo_tc.spice, so the
+* kit's resistor coefficient holds at the simulated temperature.
 
-.subckt erdo_bias VDD VSS EN VBN
-.param tc1_res = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
-.param tc_res = {1 + tc1_res*(res_temp - 25) + 2.7e-6*(res_temp - 25)**2}
+.subckt erdo_bias VDD VSS EN VBN tc_res=1
 .param l_body = {(38.6 - 0.0592)*tc_res}
 
 * enable inverter

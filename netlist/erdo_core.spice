@@ -1,8 +1,10 @@
 * erdo_core: the macro, with its leaves, interface cells and the sequencer in d_cosim
 
-* The deck must define res_temp (see erdo_bgr) and vdd, and `make` must have built the cosim
+* The deck must define res_temp (see erdo_tc.spice) and vdd, and `make` must have built the cosim
 * image. CLK and PD enter through kit buffers before the adc bridges, and the sequencer's
 * outputs reach the analog side through kit buffers, so the switches see real edges and loads.
+
+.include erdo_tc.spice
 
 .subckt erdo_core VDD VSS CLK PD VREF
 
@@ -22,9 +24,9 @@ XBSHARE SHARE_A VSS VSS VDD VDD SHARE sky130_fd_sc_hd__buf_2
 XIEN EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
 
 * analog core
-X_BIAS VDD VSS EN VBN erdo_bias
-X_BGR VDD VSS EN VG VA VB VBG erdo_bgr
-X_AMP VDD VSS EN VBN VB VA VG erdo_amp
+X_BIAS VDD VSS EN VBN erdo_bias tc_res={tc_res_kit}
+X_BGR VDD VSS EN VG VA VB VBG erdo_bgr tc_res={tc_res_kit}
+X_AMP VDD VSS EN VBN VB VA VG erdo_amp tc_res={tc_res_kit}
 X_BUF VDD VSS EN VBN VBG VBUF VBUF erdo_ota
 X_SH VDD VSS SAMP SHARE VBUF VREF erdo_sh
 

@@ -95,6 +95,8 @@ class Command(unittest.TestCase):
         self.assertNotIn("buf_16", kit)
         core = (point / "erdo_core.spice").read_text()
         self.assertIn('sim_args=["./cosim.vvp"]', core)
+        self.assertIn(".param tc_res_kit = 1", core)
+        self.assertNotIn(".include erdo_tc.spice", core)
         self.assertTrue((point / "cosim.vvp").is_symlink())
 
     def assert_fails(self, done, figures):

@@ -53,12 +53,16 @@ def kit_cells():
 
 
 def core_text():
-    """erdo_core with the cosim image named as linked into the point's folder."""
+    """erdo_core with erdo_tc.spice in place of its include and the cosim image named as linked into the point's folder."""
     text = open(os.path.join(ROOT, "netlist/erdo_core.spice")).read()
     image = f"$ROOT/{COSIM}"
     if image not in text:
         raise SystemExit(f"netlist/erdo_core.spice does not name {image}")
-    return text.replace(image, "./cosim.vvp")
+    include = ".include erdo_tc.spice\n"
+    if include not in text:
+        raise SystemExit("netlist/erdo_core.spice does not include erdo_tc.spice")
+    coefficient = open(os.path.join(ROOT, "netlist/erdo_tc.spice")).read()
+    return text.replace(include, coefficient).replace(image, "./cosim.vvp")
 
 
 def fixture_text():
