@@ -9,7 +9,7 @@ SEQ_RTL := rtl/erdo_seq.sv
 COSIM_VVP := $(BUILD)/rtl/erdo_seq_cosim.vvp
 COSIM_RUN := $(BUILD)/cosim
 
-.PHONY: all cosim-smoke seqbench test typical
+.PHONY: all cosim-smoke crossings seqbench test typical
 
 all: $(COSIM_VVP) layout layout-netlists
 
@@ -44,3 +44,7 @@ test: all
 typical: all
 	signoff sim signoff/erdo.toml refresh --corner tt --samples 0
 	signoff sim signoff/erdo.toml power --corner tt --samples 0
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: all
+	$(PYTHON) tools/crossings.py --jobs 4 --work $(BUILD)/crossings --out doc/crossings.md
