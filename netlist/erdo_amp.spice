@@ -72,7 +72,7 @@ xsource16 OUT vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 p
 * voltage across it and turns negative near 2 kV. In x_buf the comp node, held only by Cc and
 * Rz, once ran away to -100 kV in a mismatch run, and this cell has the same node.
 xcc first comp sky130_fd_pr__cap_mim_m3_1 W=26 L=26 $ 1.35 pF, the slew at wake against the loop's margin
-xrz comp OUT VSS sky130_fd_pr__res_high_po W=0.35 L=1300 $ 1.2 MOhm, 72 deg or more at the corners and crossings with the real bias (stab, schematic)
+xrz comp OUT VSS sky130_fd_pr__res_high_po W=0.35 L=800 $ 740 kOhm, 59 deg or more at the corners and crossings with the real bias (stab, schematic); 1.2 MOhm kept 70 deg but its doublet added 10 us to the settle at ss, 0 C, 1.98 V
 
 * wire load estimates
 cwfirst first VSS 20f

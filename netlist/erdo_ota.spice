@@ -1,7 +1,7 @@
 * erdo_ota: x_buf, a one-stage OTA with a PMOS input, in unity gain on VBUF
 * The output node is the only high-impedance node, so the load compensates the loop at every load
 * x_buf sees (VBUF alone, Cs, Cs with Ch and the 1 pF load) and nothing inside can wind up while
-* it slews. Its tail current is its slew current both ways: 0.7 uA at ss, so the first refresh
+* it slews. Its tail current is its slew current both ways: 1.1 uA at ss, so the first refresh
 * slews 13.2 pF from Ch at VDD in the time a late release leaves (0.5 uA took 111 us at ss).
 .subckt erdo_ota VDD VSS EN VBN INP INN OUT
 
@@ -16,40 +16,45 @@ xrefon vbp EN ref VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.
 xdiode vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 xvbpoff vbp EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only holds vbp at VDD
 
-* tail, 18 units
-* The beta multiplier gives 78 nA at ss, so a unit is 39 nA there and 18 of them 0.7 uA.
-xtail1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail3 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail4 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail5 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail6 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail7 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail8 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail9 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail10 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail11 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail12 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail13 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail14 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail15 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail16 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail17 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail18 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail19 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail20 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail21 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail22 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail23 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
-xtail24 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 24 x 50 nA
+* tail, 28 units
+* The beta multiplier gives 78 nA at ss, so a unit is 39 nA there and 28 of them 1.1 uA.
+xtail1 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail2 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail3 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail4 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail5 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail6 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail7 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail8 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail9 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail10 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail11 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail12 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail13 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail14 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail15 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail16 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail17 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail18 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail19 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail20 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail21 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail22 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail23 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail24 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail25 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail26 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail27 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
+xtail28 tail vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 28 x 50 nA
 
 * input pair and load
 * pfet_01v8_lvt for headroom at ss, 0 C, 1.62 V with the input at 0.6 V. The offset adds to VREF
-* one for one.
-xinp mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=10 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 400 um2, about 1 mV of offset
-xinn OUT INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=10 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 400 um2, about 1 mV of offset
-xloadd mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 um2, its pole stays above the loop's crossing with VBUF alone
-xloado OUT mirror VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 200 um2, matches the diode
+* one for one, but a larger pair's capacitance made VREF overshoot 1.6% at the end of the first
+* refresh's slew at ff, against 0.3% at 200 um2, and 80 samples gave the same sigma at both sizes.
+xinp mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 um2, about 1.3 mV of offset
+xinn OUT INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 um2, about 1.3 mV of offset
+xloadd mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 um2, its pole stays above the loop's crossing with VBUF alone
+xloado OUT mirror VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 um2, matches the diode
 xmirroroff mirror enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, holds the load off in sleep
 
 * wire load estimates

@@ -6,14 +6,45 @@ its benches. Figures are from schematic runs at tt unless stated.
 ## res_xhigh_po loses its temperature coefficient in ngspice
 
 The kit models the resistor body as a resistor whose value is an expression of its own terminal
-voltages, which ngspice turns into a behavioural element. The model card's tc1 and tc2 are then
-never applied. The one-resistor bench (`res_tc`) shows a strip as drawn changing by 0% from 25 C
-to 0 C and to 70 C, where the kit's coefficients give +6.34% and -10.57%.
+voltages, which ngspice turns into a behavioural element. The model's tc1 and tc2 are then never
+applied, and a strip as drawn moves only by its heads from 27 C to 0 C and 70 C.
 
-Fix: erdo_bias and erdo_bgr scale every body length by the kit's coefficient at the deck's
-`res_temp`, which each deck sets to the simulated temperature before its analysis. The same bench
-shows the restored strip within 0.015% of the kit's figures (the heads keep their own
-coefficient).
+Fix: every cell with res_xhigh_po takes a body-length factor tc_res as a subcircuit parameter,
+which erdo_core passes in from `netlist/erdo_tc.spice` at the deck's `res_temp`. The one-resistor
+bench (`res_tc`) compares erdo_bias's resistor with the coefficient that its post script reads
+from the kit's model and parameter files, and gives 0.0015% at tt.
+
+## The restored coefficient was misread
+
+The first restoration used tc1 = -1.47e-3 - 5e-7·2000 = -2.47e-3 per K, reading the model card's
+term -5e-7·var_mult·Rs as applying to the whole sheet resistance. The kit's body instance gives
+tc1 = -1.47e-3 and tc2 = 2.7e-6, and the card's term moves tc1 only at the resistor corners
+(var_mult = ±0.15, about ∓1.5e-4). We keep that corner term, written as -5e-7 for each ohm/sq
+that the corner's sheet resistance lies above 2000, because it is the kit's only statement of how
+the coefficient moves with the corner. `res_tc` agreed with the mistake because it compared the
+decks with a formula typed into the same deck, and it also lost its temperature at `reset`, so
+every point ran at the header's temperature. It now reads the coefficient from the kit's files,
+sets the temperature after `reset` and checks it.
+
+With the true coefficient in the first cut, the tempco bench gave 39.8 (tt), 43.1 (ss) and
+35.6 ppm/C (ff) against the 18.0, 21.2 and 15.3 ppm/C recorded before, and VREF fell 1.65 mV
+from 0 to 70 C at tt. R2/R1 was retuned with it in place, first to 29/3 (19 ppm/C, 595.6 mV) and
+then, with half-length units, to 76/8 units of 14.48 um, with R3 = 37 units to centre VREF. The
+tempco bench now gives 18.1 ppm/C at tt on the extracted erdo_bgr.
+
+## An extraction loses the restored coefficient
+
+The restoration scaled each body length inside the schematic subcircuit, so Magic's netlist of
+the drawn erdo_bgr, which carries the drawn lengths, lost it. That netlist also simulated 199
+resistor bodies against 4 and one point of the tempco bench took 474 s of CPU against 37 s.
+
+Fix: `layout/merge_strips.py` merges each series chain of strips in Magic's netlist into one kit
+device of the summed length in the schematic's form, moves the inner nodes' capacitance to the
+chain's ends (868 of Magic's 1,026 fF stay) and takes tc_res from the instance, as the schematic
+does. The res_bgr row measures R1, R2A, R2B and R3 through the cell: 0.0053% at tt on the merged
+netlist, 6.13% on Magic's own. signoff could not at first work out the lengths, because they read
+the kit's sheet resistance and the deck's res_temp, so the factor became a subcircuit parameter
+with a default of 1, which gives the drawn lengths.
 
 ## Icarus runs once in an ngspice process
 
@@ -65,10 +96,13 @@ ngspice cuts trtol to 1 wherever XSPICE devices are present, which nearly double
 of every clock edge. The long decks set `xtrtol=7`, SPICE's usual trtol, which moved VREF by under
 1 uV in a 6 ms run and left vref_v unchanged to 1 uV in the whole refresh run at tt.
 
-A whole refresh run (40.03 ms) still takes 64 s of CPU at tt (82 s before the compensation
-resistors became res_high_po, see below), against the 30 s aimed for. Most of it goes into the
-1,300 clock edges of the three sleeps, each of which costs the solver tens of timepoints through
-the clock's input buffer.
+A whole refresh run (40.03 ms) still took 64 s of CPU at tt, against the 30 s aimed for. Each
+clock cycle of a sleep cost about 62 timepoints, 15 from the 1 us step cap and about 16 from each
+edge's restart, and solver options (KLU, abstol, chgtol, Gear) moved the CPU by 3% or made it
+worse. The refresh run now keeps one regular frame: V-infinity comes from VREF before the first
+regular wake and after its share, with the drift of a sleep measured over the first sleep. It
+runs 10.67 ms and takes about 23 s of CPU at tt, and against the three-frame deck on the same
+netlist it moved vref_v by under 2 uV and wake_us by under 1 ns at tt and ss.
 
 ## EN never rose in the whole-macro decks
 
@@ -85,9 +119,13 @@ Miller capacitor this dragged x_amp's first stage 0.5 V below VSS, so its output
 while x_amp's own bias was still coming up. The mirror then drifted back off and the core settled
 in its zero-current state, where VA and VB both sit at VSS and x_amp's offset decides.
 
-Fix: the start-up sources about 0.1 uA into VA from the release until the mirror's copy current
-has charged the one-shot node. VA is then above VB at any current below the operating point, and
-x_amp pulls VG down itself, keeping its Miller loop in hand.
+Fix: the start-up sources a current into VA from the release, so VA is above VB at any current
+below the operating point, and x_amp pulls VG down itself, keeping its Miller loop in hand. When
+that current ended once the mirror's copy had charged a one-shot node, the core with the larger
+mirror and x_amp below rested at VA = VB = 0.24 V at tt, where the PNPs are off and VA - VB stays
+near zero at any current. Sensing VA instead failed too: the injector alone lifted VA past the
+threshold while the mirror was still off. The injector now stays on until VB, which only the
+mirror's current can raise, passes an nfet's threshold.
 
 ## x_amp was too slow to wake the core
 
@@ -95,8 +133,8 @@ x_amp's output moves 1.3 V on every wake, from VDD to the mirror's operating poi
 shared cell's 3.5 pF Miller capacitor it slewed at 43 mV/us and left the core short of its
 operating point 45 us after the release. x_amp is now its own cell, erdo_amp, with 1.35 pF and
 an 870 kOhm zero resistor, which slews about 120 mV/us and keeps 62 degrees in the bandgap loop.
-The settle row is met at tt by 42.6 us against 45 us, so this stays the closest margin of the
-wake.
+That first fix met the settle row at tt by 42.6 us, and the row later missed at ss (see the slow
+wake at ss below).
 
 ## The wake figure read the charge probes
 
@@ -109,9 +147,9 @@ first probe.
 In the first refresh after a 1 us power-down in sleep, SAMP closed at E2 while x_buf still
 followed a VBG that had only just started. Cs dumped its charge onto VBUF, x_buf slewed it back
 at 43 mV/us (150 nA into its 3.5 pF Miller capacitor), and SHARE closed half a cycle later with
-Cs near 0.45 V, pulling the valid Ch to 0.53 V (start bench at ss: dip_pct 13.3). x_buf now has
-1.57 pF with a 1.16 MOhm zero resistor, which slews about 95 mV/us and keeps 56 degrees or more
-in both buffer loops at the three corners. The same run then gives 0.23%.
+Cs near 0.45 V, pulling the valid Ch to 0.53 V (start bench at ss: dip_pct 13.3). A smaller
+Miller capacitor in x_buf then brought it to 0.23%. x_buf is now a one-stage OTA with a 24-unit
+tail (below), and the start bench gives 0.0049% at ss.
 
 ## A spurious operating point at full supply
 
@@ -126,20 +164,111 @@ so the operating point is the trivial one and the transient follows the real pow
 pfet_01v8 at W = 0.42 um and L = 20 um has a negative Pclm in the ss models, which plain ngspice
 rejects as fatal. The start-up injector, the one device of that size, is now L = 18 um.
 
-## The wake at ss is slow
+## The wake at ss was slow
 
-The settle row (45 us) is missed at ss, 0 C, 1.62 V. x_amp's bias takes about 7 us to come up
-after the wake edge, its first stage about 8 us more to reach the output device's threshold, and
-its output then slews 1.3 V down to the mirror's operating point at about 80 mV/us, so VBG
-settles some 45 us after the edge and VBUF a few microseconds later.
+The settle row (45 us) missed at ss, 0 C, 1.62 V in two recorded attempts. x_amp's bias took about
+7 us to come up after the wake edge, its first stage about 8 us more to reach the output device's
+threshold, and its output then slewed VG 1.3 V down to the mirror's working point at about
+80 mV/us.
 
-- The faster x_buf above brought the longest regular-wake settle at ss from 60.9 us to 50.9 us
-  (start bench, schematic).
-- Holding VG one threshold below VDD in sleep, through a diode-connected pfet switched in while
-  EN is low, cut it to 42.2 us, but after a 1 us power-down in a share the core then failed to
-  start twice in the same run, so the change was not kept.
+- The faster x_buf of the first cut brought the longest regular-wake settle at ss from 60.9 us
+  to 50.9 us (start bench, schematic).
+- Holding VG one threshold below VDD in sleep cut it to 42.2 us, but after a 1 us power-down in a
+  share the core then failed to start twice in the same run, so the change was not kept.
+- Third attempt. The four-device mirror of this issue doubled VG's capacitance to about 11 pF,
+  and the settle at ss went to 58.9 us. A pair in weak inversion ties x_amp's slew rate to its
+  crossing frequency, so the tail now carries 9 units instead of 3 and the pair's sources are
+  degenerated by 440 kOhm each, which keeps the loop's crossing near 100 kHz. The output
+  stage's pull-up went from 8 to 16 units, because a VG that overshot below its working point
+  recovered at 400 nA into 11 pF and left the core ringing for 40 us at tt. The start bench now
+  gives 40.1 us (tt), 41.9 us (ss) and 32.5 us (ff), and at most 44.0 us at the crossings
+  (doc/crossings.md), on a 0.25 us grid inside each wake. The 1 us step of the earlier attempts
+  read up to 6.6 us late, and halving the grid moves each figure by 0.13 us or less.
 
-The row stays open at ss.
+## Two ss samples missed the wake
+
+In the first cut's first refresh SAMP opened at E4 and SHARE fell at E5. Sample 25 of 40 at ss
+still had VREF at 0.635 V at E4, Ch kept it and the wake never settled, and sample 31 settled
+only after the first regular frame (10,056 us). The sequencer now holds the direct drive to E5
+(SAMP opens there) and drops SHARE, EN and FIRST at E6, and the refresh bench's wake_mc row holds
+the wake of 40 samples at each corner.
+
+## VREF was 7.5 mV high and spread 8.1 mV
+
+The first cut held 0.6075 V at tt with a sigma of 8.1 mV over 40 samples. The resistors are now
+units of 14.48 um in the ratio 8 : 76 : 37, which puts VREF at 0.6003 V at tt, and the mirror's
+branches are four devices in series (432 um² each), which brought the mirror's share of the
+sigma from 4.7 to 2.0 mV in a run of the pfets' mismatch alone (40 samples, transient to 150 us).
+
+## The stab bench's nodeset found the second solution
+
+At 1.98 V, 0 C, ss a fixed nodeset of VG = 0.5 V led the operating point into the bandgap's
+second solution near VBG = 0.2 V. Each core in the stab bench now has nodesets that follow the
+working point (VA and VB falling 1.8 mV/C from 0.6916 V at 27 C, VG at VDD - 1.41 V), and the
+deck stops unless every VBG lies within 30 mV of 0.600 V and every VBN is up.
+
+## A 1 us power-down left the core off
+
+With the four-device mirror, the first refresh after a 1 us power-down in a share found VBG at
+0.02 V for the whole refresh and pulled VREF to 0.04 V (start bench at ss, dip_pct 1272). XMD1,
+W = 0.42 um and L = 1 um, could not lift the 11 pF of VG to VDD within the microsecond, so at the
+next wake the mirror still conducted, its copy current ended the start-up at once, and the core
+drifted off. XMD1 is now W = 2 um and L = 0.5 um, and the start-up senses VB.
+
+## x_buf lost its margin with the real bias
+
+stab and ota_block fed every loop from an ideal 100 nA and x_buf from an ideal 0.6 V. With
+erdo_bias and the real bandgap, x_buf's sampling loop kept 42.8 degrees at ff, and the two-stage
+x_buf with VBUF alone kept 13 degrees at ff. Its first stage also wound up while the class-A
+output slewed 13.2 pF, and VREF peaked 22 to 24% above its held value in every first refresh.
+x_buf is now a one-stage OTA, whose output node is its only high-impedance node, so every load it
+sees compensates it and nothing inside can wind up. It keeps 56.6 degrees or more at the corners
+and crossings with VBUF alone, and the first refresh peaks 0.6% (tt) and 1.7% (ff) above the
+held value.
+
+Its tail sets its slew current both ways. 13 units (0.5 uA at ss) let a release just after an
+edge with Ch at VDD settle only 110.9 us after that edge at ss, and 18 units 103.6 us, so the tail
+is 24 units (0.9 uA at ss), which gives 97.6 us at the cost of about 5 nA of average current.
+
+## A larger x_amp pair cost the bandgap loop its margin
+
+x_amp's pair at 784 um² per device, planned to cut its offset, loads VA and VB with its gate
+capacitance, and VB's pole (about 335 kOhm) fell near the loop's crossing. The bandgap loop kept
+41 degrees at tt and 39 at ff, and a larger zero resistor did not recover it. The pair stays at
+400 um², and the mismatch of VREF is cut in the mirror (four devices in series per branch) and in
+the degeneration resistors, which are 1.41 um wide: at 0.69 um they raised the sigma from 6.5 to
+7.8 mV (40 samples, transient to 150 us at tt).
+
+## The droop deck started from a transient operating point
+
+With vntol = 1e-10 the droop deck's operating point failed on x_buf's sleeping mirror node at
+ss and at two crossings, and ngspice silently started a transient operating point that dropped
+the `.ic`. The sleep then started at VREF of about 0.08 V and printed a false shift of 1.35 mV at
+ss. vntol is back at its default, which left the figures unchanged to five digits, and the deck
+stops unless VREF and VS start within 1 mV of 0.600 V.
+
+## Ch was not at 0 V at the release
+
+`.ic` holds only at t = 0, and the 1 pF load couples the supply ramp into VREF, so the refresh
+bench's "Ch at 0 V" was 0.08 to 0.15 V at the release and the wake read 2 to 3 us short. A 1 S
+conductance, scaled by a control source that falls with PD, now holds VREF at its level and Cs at
+0 V until each release and carries exactly zero current after it.
+
+## A measure keeps seven digits
+
+ngspice's `meas` prints VREF to 0.1 uV, and V-infinity multiplies a frame's step by about 6.5.
+The refresh bench's frame values are read from its waveform file instead.
+
+## A strip length off the grid
+
+The erdo_bgr generator centres each strip's body on the 5 nm grid, so a unit of 14.475 um drew as
+14.48 um. The unit is 14.48 um, and the merge refuses a length or a strip count that differs from
+the schematic's.
+
+## Integer division in a layout script
+
+Tcl's `1 / 2` is 0, which put the ring ties of the L = 1 um devices in erdo_bgr on their source
+and drain local interconnect (DRC li.3). The script divides by 2.0.
 
 ## A compensation node ran away in a mismatch run
 
