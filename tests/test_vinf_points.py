@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "vinf_points"
+LEAVES = ["erdo_bias", "erdo_ota", "erdo_amp", "erdo_bgr", "erdo_sh"]
 
 # The stand-in ngspice puts V-infinity at 0.606 V + 10 uV/C (T - 27) + 1 mV/V (VDD - 1.8).
 V_NOMINAL = 0.606
@@ -35,7 +36,8 @@ class Command(unittest.TestCase):
         ngspice.chmod(0o755)
 
         (self.folder / "header.spice").write_text("* corner header stand-in\n")
-        (self.folder / "cells.spice").write_text("* erdo_bgr stand-in\n")
+        (self.folder / "cells.spice").write_text(
+            "* leaf stand-ins\n" + "".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in LEAVES))
         self.run_folder = self.folder / "run"
         self.run_folder.mkdir()
         self.env = dict(os.environ)
@@ -85,9 +87,7 @@ class Command(unittest.TestCase):
         self.assertIn(".param vdd=1.8", lines)
         self.assertLess(lines.index(f".include {self.folder / 'header.spice'}"),
                         lines.index(f".include {self.folder / 'cells.spice'}"))
-        for cell in ("erdo_bias", "erdo_ota", "erdo_amp", "erdo_sh"):
-            self.assertIn(f".include {self.project / 'netlist' / (cell + '.spice')}", lines)
-        self.assertNotIn("erdo_bgr.spice", deck)
+        self.assertNotIn("netlist/erdo_", deck)
         self.assertNotIn("../netlist/erdo_core.spice", deck)
         self.assertIn("print v_prev v_last cs ch > frames.txt", deck)
         kit = (point / "kit_cells.spice").read_text()
@@ -132,6 +132,10 @@ class Command(unittest.TestCase):
         library = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         library.write_text(library.read_text().replace("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"))
         self.assert_fails(*self.run_bench("tempco", PDK_ROOT=str(pdk)))
+
+    def test_missing_leaf_fails(self):
+        (self.folder / "cells.spice").write_text("* erdo_bgr alone\n.subckt erdo_bgr a b\n.ends erdo_bgr\n")
+        self.assert_fails(*self.run_bench("tempco"))
 
     def test_outside_signoff_fails(self):
         del self.env["SIGNOFF_NETLIST"]

@@ -3,10 +3,10 @@
     python3 tools/vinf_points.py tempco    V-inf at 0 to 70 C at the corner's supply: ppm_c
     python3 tools/vinf_points.py line      V-inf at 1.62, 1.8, 1.98 V at the corner's temperature: dv_mv
 
-A command bench of signoff/erdo.toml: signoff gives the corner's header and the netlist of the
-bench's cell (erdo_bgr) in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The other leaves come from
-netlist/, the kit's interface cells from the kit's own netlist, and erdo_core with its cosim
-image linked into each point's folder. Each point's deck is the header, the cells, erdo_core,
+A command bench of signoff/erdo.toml: signoff gives the corner's header and the netlists of the
+bench's cells, every leaf of erdo_core and extracted where drawn, in $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. The kit's interface cells come from the kit's own netlist, and erdo_core with
+its cosim image linked into each point's folder. Each point's deck is the header, the cells, erdo_core,
 the fixture of benches/erdo_bench.inc and the body benches/vinf_point.inc. Any failed run, error
 line or missing value fails the bench (exit 1).
 """
@@ -23,7 +23,6 @@ sys.path.insert(0, ROOT)
 from erdo.heldref import box_tempco_ppm, fixed_point, read_values, share_ratio, spread_mv  # noqa: E402
 
 LEAVES = ["erdo_bias", "erdo_ota", "erdo_amp", "erdo_bgr", "erdo_sh"]
-BENCH_CELL = "erdo_bgr"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
 TEMPS = [0, 10, 20, 27, 40, 50, 60, 70]
 SUPPLIES = [1.62, 1.8, 1.98]
@@ -70,15 +69,21 @@ def fixture_text():
     return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
 
 
+def leaves_given():
+    """Fail unless $SIGNOFF_NETLIST defines every leaf, so that no leaf falls back to its schematic."""
+    text = open(env("SIGNOFF_NETLIST")).read()
+    missing = [cell for cell in LEAVES if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I)]
+    if missing:
+        raise SystemExit(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}: list every leaf in the bench's cell")
+
+
 def point_deck(label, temp, vdd, shared):
-    leaves = [f".include {os.path.join(ROOT, 'netlist', cell + '.spice')}" for cell in LEAVES if cell != BENCH_CELL]
     return "\n".join([
         f"* Erdo V-infinity point {label}, {temp} C, {vdd} V (written by tools/vinf_points.py)",
         f".include {env('SIGNOFF_HEADER')}",
         f".param vdd={vdd}",
         f".temp {temp}",
         f".include {env('SIGNOFF_NETLIST')}",
-        *leaves,
         ".include kit_cells.spice",
         ".include erdo_core.spice",
         shared["fixture"],
@@ -117,6 +122,7 @@ def main(argv):
         raise SystemExit(__doc__)
     if not os.path.exists(os.path.join(ROOT, COSIM)):
         raise SystemExit(f"{COSIM} is missing; run make")
+    leaves_given()
     shared = {
         "kit": kit_cells(),
         "core": core_text(),

@@ -4,7 +4,8 @@ Erdo is a duty-cycled 0.600 V reference hard macro for SKY130 microcontrollers, 
 always-on reference of a brown-out comparator and a low-power ADC. A Banba bandgap and a buffer
 wake for three cycles of a 32.768 kHz clock out of every 328, sample the reference onto Cs,
 share that charge into the hold capacitor Ch, and power down again. VREF is the top plate of Ch
-and drives a 1 pF gate load between refreshes. The macro draws about 23 nA on average at 1.8 V and 27 C.
+and drives a 1 pF gate load between refreshes. The macro draws about 41 nA on average at 1.8 V
+and 27 C (schematic and extracted cells, see the results below).
 
 ```
               +-----------+   VBN
@@ -24,57 +25,98 @@ and drives a 1 pF gate load between refreshes. The macro draws about 23 nA on av
                       EN       SHARE +----------+
 ```
 
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground, also the substrate |
+| CLK | input | 32.768 kHz clock |
+| PD | input | power-down, active high. It is the macro's reset, so it must be high while VDD ramps up (tie it to the chip's power-on reset) |
+| VREF | output | held reference, 0.600 V, the top plate of Ch, for a load of up to 1 pF of gate |
+
+## Blocks
+
 | block | file | does |
 |---|---|---|
 | erdo_bias | `netlist/erdo_bias.spice` | beta-multiplier bias, VBN, with start-up and power-down |
-| erdo_bgr | `netlist/erdo_bgr.spice` | Banba core (Q1 and eight Q2, R1, R2A, R2B, R3, three-branch mirror), start-up into VA, VG pulled to VDD in sleep |
-| erdo_amp | `netlist/erdo_amp.spice` | x_amp, the bandgap's loop amplifier, 1.35 pF Miller capacitor |
-| erdo_ota | `netlist/erdo_ota.spice` | x_buf, the unity-gain buffer of VBG, 3.5 pF Miller capacitor |
-| erdo_sh | `netlist/erdo_sh.spice` | sample and share transmission gates, Cs (2 pF) and Ch (10 pF) |
+| erdo_bgr | `netlist/erdo_bgr.spice`, `layout/erdo_bgr.tcl` | Banba core: Q1 and eight Q2, R1 : R2A : R2B : R3 = 8 : 76 : 76 : 37 strips of 14.48 um, three mirror branches of four pfets in series, a start-up that feeds VA until VB shows the core running, VG pulled to VDD in sleep |
+| erdo_amp | `netlist/erdo_amp.spice` | x_amp, the bandgap's two-stage Miller amplifier, with a degenerated pfet_01v8_lvt pair and a 1.35 pF Miller capacitor |
+| erdo_ota | `netlist/erdo_ota.spice` | x_buf, a one-stage OTA in unity gain on VBUF, 28-unit tail (1.1 uA at ss) |
+| erdo_sh | `netlist/erdo_sh.spice`, `layout/erdo_sh.tcl` | sample and share transmission gates, Cs (2 pF) and Ch (10 pF) on one MIM array |
 | erdo_core | `netlist/erdo_core.spice` | the macro: leaves, kit interface buffers, VBUF clamp, sequencer in d_cosim |
 | erdo_seq | `rtl/erdo_seq.sv` | 328-cycle refresh counter with the first refresh after PD |
 
 Both amplifier cells float their output while EN is low. erdo_bgr pulls VG to VDD in sleep, and
-erdo_core clamps VBUF to VSS only while EN is low.
+erdo_core clamps VBUF to VSS only while EN is low. ngspice drops the temperature coefficient of
+res_xhigh_po, so every cell with that resistor takes a body-length factor, tc_res, which
+erdo_core passes in from `netlist/erdo_tc.spice` at the deck's temperature.
+
+erdo_bgr and erdo_sh are drawn by short Magic scripts from the kit's generators. `make` builds
+their GDS under `build/layout/`, and erdo_bgr's extraction is Magic's netlist with each
+resistor's strips merged into one kit device (`layout/merge_strips.py`), which is what the
+benches simulate.
+
+![erdo_bgr layout](doc/erdo_bgr_layout.png)
+
+![erdo_sh layout](doc/erdo_sh_layout.png)
 
 ## Operation
 
 PD is the macro's reset and must be high while VDD ramps. While PD is high the count is held at
 0 and the core is off. When PD falls, EN rises at once and the first refresh drives Ch straight
-from the buffer: SAMP closes at the second rising clock edge after the release (E2), SHARE on the
-falling edge after it, SAMP opens at E4, and SHARE and EN fall at E5. Regular frames follow, each
-waking the core for two cycles of settling and sampling onto Cs and one cycle of sharing into Ch.
-Each frame keeps k = Ch/(Cs + Ch) = 0.845 of VREF's remaining error.
+from the buffer. Calling the rising clock edges after the release E1, E2 and so on, SAMP closes
+at E2, SHARE on the falling edge after it, SAMP opens at E5, and SHARE and EN fall at E6.
+Regular frames follow. Each wakes the core at count 0, closes SAMP half a cycle later, so the
+VBUF clamp has let go before the sample switch conducts, opens SAMP at count 2 and shares Cs
+into Ch for the second half of count 2. Each frame keeps k = Ch/(Cs + Ch) = 0.845 of VREF's
+remaining error.
 
-The held value that the benches report is the fixed point of that recursion,
-V∞ = Vn + (Vn − Vn−1)·k/(1 − k), from VREF just before the last two wakes, with Cs and Ch measured
-by charge steps in the same run (`erdo/heldref.py`).
+The held value that the benches report is the fixed point of that recursion, V∞, from VREF just
+before the first regular wake and just after its share, with the drift of a sleep measured over
+the first sleep and Cs and Ch measured by charge steps in the same run (`erdo/heldref.py`).
 
 ## Results
 
-Figures from the CI run of 2026-12-25 (`signoff run signoff/erdo.toml`, whose table is
-`build/signoff/erdo/spec/table.md`), on the schematic at the three corners: tt (1.8 V, 27 C), ss
-(1.62 V, 0 C) and ff (1.98 V, 70 C). No layout is drawn yet, so the rows that the specification
-sets on the extracted layout are judged on the schematic, and no figure comes from the model yet.
+Figures from the CI run of commit f2836a5 (`signoff run signoff/erdo.toml`, whose table is
+`build/signoff/erdo/spec/table.md`) at the three corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
+resistors and capacitors) and ff (1.98 V, 70 C, low resistors and capacitors). erdo_bgr and
+erdo_sh are simulated as their extracted layouts, the other blocks as schematics with estimated
+wire loads, and no figure comes from the model yet. The tempco and line figures of that run still
+took erdo_sh from its schematic (the command benches now list every leaf).
 
 | figure | tt | worst corner | limit | source |
 |---|---|---|---|---|
-| held VREF (refresh.vref_v) | 0.6075 V | 0.6068 to 0.6076 V | 0.570 to 0.630 V | schematic |
-| held VREF, 40 mismatch samples a corner | | 0.5920 to 0.6268 V | 0.570 to 0.630 V | schematic |
-| wake after E1 (refresh.wake_us) | 69.0 us | 82.4 us (ss) | 100 us | schematic |
-| average current (power.iavg_na) | 22.9 nA | | 50 nA | schematic |
-| box tempco, 0 to 70 C (tempco.ppm_c) | 18.0 ppm/C | 21.2 ppm/C (ss) | 80 (40 stretch) | schematic, to be extracted |
-| line, 1.62 to 1.98 V (line.dv_mv) | 0.29 mV | 0.46 mV (ss) | 3 mV | schematic |
-| held shift at 70 C (droop.shift_mv) | | 0.074 mV (ff) | 2 mV | schematic, to be extracted |
-| missed wakes (start.missed) | 0 of 5 | 0 | 0 | schematic |
-| buffer settling (start.settle_us) | 37.5 us | 50.9 us (ss) | 45 us | schematic, open |
-| VREF move in short power-downs (start.dip_pct) | 0.007% | 0.16% (ss) | 1% | schematic |
-| bandgap loop margin (stab.pm_bgr_deg) | 62.0 deg | 54.1 deg (ss) | 45 deg | schematic |
-| buffer loop margin (stab.pm_buf_deg) | 64.2 deg | 56.5 deg (ff) | 45 deg | schematic |
+| average current (power.iavg_na) | 40.6 nA | | 50 nA | schematic and extracted |
+| held VREF (refresh.vref_v) | 0.6006 V | 0.6001 to 0.6006 V | 0.570 to 0.630 V | schematic and extracted |
+| held VREF, 40 mismatch samples a corner | sigma 8.2 mV | 0.5884 to 0.6230 V (ff) | 0.570 to 0.630 V | schematic and extracted |
+| box tempco, 0 to 70 C (tempco.ppm_c) | 19.0 ppm/C | 19.0 ppm/C (tt) | 80 ppm/C (40 stretch) | extracted erdo_bgr |
+| line, 1.62 to 1.98 V (line.dv_mv) | 0.39 mV | 0.59 mV (ss) | 3 mV | extracted erdo_bgr |
+| held shift at 70 C (droop.shift_mv) | | 0.061 mV (ff) | 2 mV | extracted erdo_sh |
+| wake after E1 (refresh.wake_us) | 53.1 us | 57.3 us (ss) | 100 us | schematic and extracted |
+| wake, 40 mismatch samples a corner | | 72.1 us (ss) | 100 us | schematic and extracted |
+| wake from Ch at VDD (refresh_high.wake_us) | 57.9 us | 66.1 us (ss) | 100 us | schematic and extracted |
+| wake after a release 5 ns after an edge, from that edge | 83.6 us | 87.9 us (ss) | 100 us | schematic and extracted |
+| the same from Ch at VDD | 88.5 us | 96.6 us (ss) | 100 us | schematic and extracted |
+| first-refresh peak above the held value, 40 samples a corner | | 1.19% (ff) | 2% | schematic and extracted |
+| first-refresh dip below the held value from Ch at VDD | 0.14% | 0.47% (ff) | 2% | schematic and extracted |
+| missed wakes (start.missed) | 0 of 5 | 0 | 0 | schematic and extracted |
+| buffer settling (start.settle_us) | 34.9 us | 36.5 us (ss) | 45 us | schematic and extracted |
+| VREF move in short power-downs (start.dip_pct) | 0.006% | 0.010% (ff) | 1% | schematic and extracted |
+| bandgap loop margin (stab.pm_bgr_deg) | 65.7 deg | 64.3 deg (ff) | 45 deg | schematic and extracted |
+| buffer loop margin, worst load (stab.pm_buf_deg) | 56.9 deg | 55.0 deg (ff) | 45 deg | schematic and extracted |
+| restored resistor coefficient (res_tc, res_bgr) | 0.0015%, 0.0053% | 0.0060% (ss) | 0.05% | schematic; extracted erdo_bgr |
+| switch charge (sh_block.injection_fc) | 0.022 fC | 0.043 fC (ff) | 0.5 fC | extracted erdo_sh |
+| erdo_bgr and erdo_sh area | 13,518 um², 7,887 um² | | 15,000 um², 10,000 um² | layout |
 | sequencer against its reference (seqbench) | 0 failures, 0 unknowns | | 0 | RTL |
 
-The buffer settles too slowly at ss, and the noise, model and flow rows have no bench yet. These
-and the other open items are listed, with their reasons, in `signoff/pending`, which CI prints.
+The worst mismatch sample lies 7.0 mV inside the limit, short of the 10 mV aimed at. The noise,
+model and flow rows have no bench yet. These and the other open items are listed, with their
+reasons, in `signoff/pending`, which CI prints. The crossings of the ranges are in
+`doc/crossings.md`.
+
+A refresh run takes about 25 s of CPU at tt, and that CI run took 88 CPU minutes (15 minutes on
+8 cores).
 
 ## Commands
 
@@ -87,14 +129,17 @@ The tests, as CI runs them (unit tests, then `signoff run` on every configuratio
 
     make test
 
-`.ci/run` installs what these use and runs `make test` from a clean build.
+`.ci/run` installs what these use and runs `make test` from a clean build. Two targets run
+outside CI: `make crossings` runs each block's shortest bench at the crossings of the ranges and
+writes `doc/crossings.md`, and `make layout-plots` draws the layout pictures above.
 
 ## Tools
 
-The project needs ngspice with d_cosim and Icarus Verilog (ivlng), the SKY130 kit under
+The project needs ngspice with d_cosim and Icarus Verilog (ivlng), Magic, the SKY130 kit under
 `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command of this workplace.
-`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is in the pending list.
+`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item is in the pending list.
 
-Design failures met so far are in `doc/failures.md`, and the review of the plan, with the test
-that covers each finding, is in `doc/design_review.rst`.
+Design failures met so far are in `doc/failures.md`, the review of the plan and of the first
+cut, with the test that covers each finding, is in `doc/design_review.rst`, and the runs at the
+crossings of the ranges are in `doc/crossings.md`.
