@@ -222,13 +222,17 @@ erdo_bias and the real bandgap, x_buf's sampling loop kept 42.8 degrees at ff, a
 x_buf with VBUF alone kept 13 degrees at ff. Its first stage also wound up while the class-A
 output slewed 13.2 pF, and VREF peaked 22 to 24% above its held value in every first refresh.
 x_buf is now a one-stage OTA, whose output node is its only high-impedance node, so every load it
-sees compensates it and nothing inside can wind up. It keeps 56.6 degrees or more at the corners
-and crossings with VBUF alone, and the first refresh peaks 0.6% (tt) and 1.7% (ff) above the
-held value.
+sees compensates it and nothing inside can wind up. It keeps 55.0 degrees or more at the corners
+with VBUF alone (CI) and 56.0 or more at the crossings.
 
 Its tail sets its slew current both ways. 13 units (0.5 uA at ss) let a release just after an
-edge with Ch at VDD settle only 110.9 us after that edge at ss, and 18 units 103.6 us, so the tail
-is 24 units (0.9 uA at ss), which gives 97.6 us at the cost of about 5 nA of average current.
+edge with Ch at VDD settle only 110.9 us after that edge at ss, 18 units 103.6 us and 24 units
+97.6 us. With 400 um² input devices the end of each slew still overshot, 1.75% above the held
+value at ff, because the pair's own capacitance kept driving the output after the input had
+crossed. A pair of 200 um² brought that to 0.33%, and 80 mismatch samples gave the same sigma of
+VREF with either pair. The tail is now 28 units (1.1 uA at ss), which gives 96.6 us for that
+release, a peak of 0.77% at ff (1.19% on the worst of 40 samples) and about 41 nA of average
+current at tt.
 
 ## A larger x_amp pair cost the bandgap loop its margin
 
@@ -279,3 +283,18 @@ across it and turns negative near 2 kV, and a node held only by a capacitor and 
 follow it there once a Newton step lands far out. Rz in both amplifier cells is now res_high_po,
 a plain resistor in the kit's model. The same sample then held 0.6152 V, and the margins stayed at
 54 degrees or more (stab at the three corners).
+
+## tempco and line took erdo_sh from its schematic
+
+The command benches listed only erdo_bgr as their cell, and `tools/vinf_points.py` included the
+other leaves from `netlist/`, so erdo_sh was simulated as its schematic there while every deck
+bench had its extraction. Both benches now list every leaf, and the script stops unless the
+configuration's netlist defines each of them.
+
+Comparing the two netlists showed how closely V-infinity is resolved. At ff, with erdo_bgr and
+erdo_sh both schematic, the 0 C point read 0.25 mV below the run with erdo_bgr extracted, while
+the other seven points agreed within 10 uV. The two-frame fixed point V-infinity = Vn + (Vn -
+Vn-1)·k/(1 - k) moves by 1 + k/(1 - k), about 6.5, times any change of the last frame, so the
+38 uV by which that one share differed between the runs read as 0.25 mV, and the box tempco at ff
+as 20.3 against 14.3 ppm/C. The tempco figures carry numerical spread of that order.
+
