@@ -78,20 +78,19 @@ the first sleep and Cs and Ch measured by charge steps in the same run (`erdo/he
 
 ## Results
 
-Figures from the CI run of commit f2836a5 (`signoff run signoff/erdo.toml`, whose table is
+Figures from the CI run of commit 65a72e5 (`signoff run signoff/erdo.toml`, whose table is
 `build/signoff/erdo/spec/table.md`) at the three corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 resistors and capacitors) and ff (1.98 V, 70 C, low resistors and capacitors). erdo_bgr and
 erdo_sh are simulated as their extracted layouts, the other blocks as schematics with estimated
-wire loads, and no figure comes from the model yet. The tempco and line figures of that run still
-took erdo_sh from its schematic (the command benches now list every leaf).
+wire loads, and no figure comes from the model yet.
 
 | figure | tt | worst corner | limit | source |
 |---|---|---|---|---|
 | average current (power.iavg_na) | 40.6 nA | | 50 nA | schematic and extracted |
 | held VREF (refresh.vref_v) | 0.6006 V | 0.6001 to 0.6006 V | 0.570 to 0.630 V | schematic and extracted |
 | held VREF, 40 mismatch samples a corner | sigma 8.2 mV | 0.5884 to 0.6230 V (ff) | 0.570 to 0.630 V | schematic and extracted |
-| box tempco, 0 to 70 C (tempco.ppm_c) | 19.0 ppm/C | 19.0 ppm/C (tt) | 80 ppm/C (40 stretch) | extracted erdo_bgr |
-| line, 1.62 to 1.98 V (line.dv_mv) | 0.39 mV | 0.59 mV (ss) | 3 mV | extracted erdo_bgr |
+| box tempco, 0 to 70 C (tempco.ppm_c) | 19.0 ppm/C | 19.0 ppm/C (tt) | 80 ppm/C (40 stretch) | schematic and extracted |
+| line, 1.62 to 1.98 V (line.dv_mv) | 0.38 mV | 0.58 mV (ss) | 3 mV | schematic and extracted |
 | held shift at 70 C (droop.shift_mv) | | 0.061 mV (ff) | 2 mV | extracted erdo_sh |
 | wake after E1 (refresh.wake_us) | 53.1 us | 57.3 us (ss) | 100 us | schematic and extracted |
 | wake, 40 mismatch samples a corner | | 72.1 us (ss) | 100 us | schematic and extracted |
@@ -110,12 +109,14 @@ took erdo_sh from its schematic (the command benches now list every leaf).
 | erdo_bgr and erdo_sh area | 13,518 um², 7,887 um² | | 15,000 um², 10,000 um² | layout |
 | sequencer against its reference (seqbench) | 0 failures, 0 unknowns | | 0 | RTL |
 
-The worst mismatch sample lies 7.0 mV inside the limit, short of the 10 mV aimed at. The noise,
+The worst mismatch sample lies 7.0 mV inside the limit, short of the 10 mV aimed at, and the
+analog core's 40.6 nA leaves 9.4 nA of the current limit for the sequencer, whose own current
+waits for the flow. The noise,
 model and flow rows have no bench yet. These and the other open items are listed, with their
 reasons, in `signoff/pending`, which CI prints. The crossings of the ranges are in
 `doc/crossings.md`.
 
-A refresh run takes about 25 s of CPU at tt, and that CI run took 88 CPU minutes (15 minutes on
+A refresh run takes about 25 s of CPU at tt, and that CI run took 78 CPU minutes (11 minutes on
 8 cores).
 
 ## Commands
