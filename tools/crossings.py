@@ -15,7 +15,7 @@ BENCHES = [
     ("stab", "erdo_bias, erdo_bgr, erdo_amp and erdo_ota: loop margins with the real bias"),
     ("sh_block", "erdo_sh: Cs, Ch and switch charge"),
     ("droop", "erdo_sh in sleep: held shift"),
-    ("start", "the whole core: start-up, settling and short power-downs"),
+    ("start", "The whole core: start-up, settling and short power-downs"),
 ]
 
 # name, process, supply, temperature, resistors and capacitors, as crossings/erdo_crossings.toml has them
