@@ -56,9 +56,11 @@ def parse(bench, corner, code, text):
     return bench, corner, code, rows, text
 
 
-def commit():
+def commit(out):
+    """HEAD, and whether tracked files other than the report itself differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
+    dirty = [line for line in status.splitlines() if line[3:].strip() != os.path.normpath(out)]
     if not head:
         raise SystemExit("not in a git checkout: the record needs the commit it was made from")
     return head + (" with uncommitted changes" if dirty else "")
@@ -111,7 +113,7 @@ def main(argv):
     parser.add_argument("--report", action="store_true", help="write the file from the logs of the last runs")
     args = parser.parse_args(argv)
     os.makedirs(args.work, exist_ok=True)
-    made_from = commit()
+    made_from = commit(args.out)
     jobs = [(bench, corner) for bench, _ in BENCHES for corner, _ in CROSSINGS]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
