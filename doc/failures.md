@@ -185,6 +185,19 @@ threshold, and its output then slewed VG 1.3 V down to the mirror's working poin
   (doc/crossings.md), on a 0.25 us grid inside each wake. The 1 us step of the earlier attempts
   read up to 6.6 us late, and halving the grid moves each figure by 0.13 us or less.
 
+## The spread of VREF stayed near 8 mV
+
+The first cut's sigma of 8.1 mV was to come down to 7 mV. With the four-device mirror, the
+degenerated x_amp and the one-stage x_buf, CI gives 8.2 mV at tt over 40 samples, and the worst
+sample lies 7.0 mV inside the limit. A run that removed one group's mismatch at a time (40
+samples at tt, a 150 us wake transient of bias, core and both amplifiers, schematic) put the
+terms at about 5.2 mV for the nfets, 4.6 mV for pfet_01v8_lvt, 3.4 mV for the PNPs, 1.9 mV for
+the resistors and 1.6 mV for the pfets. Of the nfets' share about 3 mV is x_amp's load, whose
+offset the degeneration refers to the input with a larger weight. Doubling that load's area cut
+the sigma to 7.4 mV but slowed the settle at ss from 40 to 52 us and cost the loop 3 to 5
+degrees, and doubling x_amp's pair cut it to 6.9 mV but cost the loop 11 to 17 degrees and the
+start at ss, so neither was kept.
+
 ## Two ss samples missed the wake
 
 In the first cut's first refresh SAMP opened at E4 and SHARE fell at E5. Sample 25 of 40 at ss
