@@ -190,10 +190,11 @@ in ``signoff/pending``. Figures named "CI" come from the CI run of the commit th
    * - 24
      - medium
      - VREF was 7.5 mV high at tt and its sigma 8.1 mV.
-     - Resistor counts for 0.6003 V at tt; mirror branches of four devices; x_amp's
-       degeneration resistors 1.41 um wide. A larger x_amp pair was tried and dropped (see
-       ``doc/failures.md``).
-     - ``vref_tt`` and ``vref_mc`` rows.
+     - Resistor counts for 0.6006 V at tt; mirror branches of four devices; x_amp's
+       degeneration resistors 1.41 um wide. The sigma stays at 8.2 mV, because a larger x_amp
+       pair or load costs margin, start-up or settling (``doc/failures.md``).
+     - ``vref_tt`` and ``vref_mc`` rows. The 10 mV aimed at inside the limit is not reached
+       (7.0 mV at ff) and stands in ``signoff/pending``.
    * - 25
      - medium
      - The droop deck's operating point failed at the cold crossings, and ngspice silently
