@@ -110,6 +110,14 @@ def settle_time(time, value, target, tolerance, start, stop=None):
     return times[last + 1] - start
 
 
+def window_of(time, value, start, stop):
+    """The points of a checked waveform in start..stop, refused unless the window lies within it and holds two or more."""
+    window = value[(time >= start) & (time <= stop)]
+    if not time[0] <= start < stop <= time[-1] or window.size < 2:
+        raise ValueError(f"the window {start} to {stop} is not within the waveform or holds under two points")
+    return window
+
+
 def wake_time(time, value, target, start, stop):
     """Wake time and 1 when value settles within 1% of target in start..stop, else the window and 0.
 
@@ -117,9 +125,7 @@ def wake_time(time, value, target, start, stop):
     shorter than the window.
     """
     time, value = checked_waveform(time, value)
-    window = value[(time >= start) & (time <= stop)]
-    if not time[0] <= start < stop <= time[-1] or window.size < 2:
-        raise ValueError(f"the wake window {start} to {stop} is not within the waveform or holds under two points")
+    window = window_of(time, value, start, stop)
     if abs(window[-1] - target) > WAKE_TOLERANCE * abs(target):
         return stop - start, 0
     return settle_time(time, value, target, WAKE_TOLERANCE, start, stop), 1
@@ -137,9 +143,7 @@ def overshoot_pct(time, value, target, start_value, start, stop):
         raise ValueError(f"target {target} and start value {start_value} must be finite, target non-zero")
     if start_value == target:
         raise ValueError("a value that starts at its target has no far side")
-    window = value[(time >= start) & (time <= stop)]
-    if not time[0] <= start < stop <= time[-1] or window.size < 2:
-        raise ValueError(f"the window {start} to {stop} is not within the waveform or holds under two points")
+    window = window_of(time, value, start, stop)
     side = 1.0 if target > start_value else -1.0
     beyond = float(np.max(side * (window - target)))
     return max(beyond, 0.0) / abs(target) * 100

@@ -1,6 +1,5 @@
 """res_xhigh_po's temperature coefficient from the kit's files, against the resistances that the res_tc and res_bgr decks measure."""
 
-import math
 import os
 import re
 import sys
@@ -181,9 +180,6 @@ def expected_ratio(kit, rs, resistance, heads, temp):
 def read_results(path, resistors):
     names = ["rs_sheet"] + [f"{kind}_{t}" for kind in ["temp", "r_raw"] + resistors for t in TEMPS]
     values = read_values(path, names)
-    bad = [name for name, value in values.items() if not math.isfinite(value)]
-    if bad:
-        raise KitError(f"{path}: {', '.join(bad)} not finite")
     for t in TEMPS:
         if abs(values[f"temp_{t}"] - t) > 1e-6:
             raise KitError(f"{path}: the point for {t} C ran at {values[f'temp_{t}']} C")
