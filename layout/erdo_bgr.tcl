@@ -10,6 +10,7 @@ set end_dummies 1
 
 set out_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
+source [file join [file dirname [info script]] place.tcl]
 
 drc off
 cellname rename (UNNAMED) erdo_bgr
@@ -27,19 +28,6 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Place a kit generator with the centre of its bounding box at cx, cy. Magic refuses a new
-# instance on an exact copy of another, so each one is made well away and then moved.
-proc place {name device cx cy rotation args} {
-    box -900um -900um -900um -900um
-    magic::gencell sky130::$device $name {*}$args
-    if {[instance list exists $name] eq ""} {error "$name was not placed"}
-    select cell $name
-    if {$rotation != 0} {rotate $rotation}
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$cx - ($x2 - $x1) / 400.0}]] [um [expr {$cy - ($y2 - $y1) / 400.0}]]
-    select clear
 }
 
 proc pin {name layer index x1 y1 x2 y2} {

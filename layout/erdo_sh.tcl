@@ -2,6 +2,7 @@
 
 set out_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
+source [file join [file dirname [info script]] place.tcl]
 
 drc off
 cellname rename (UNNAMED) erdo_sh
@@ -12,20 +13,6 @@ proc um {value} {return [format %.3fum $value]}
 proc rect {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
-}
-
-# Place a kit generator with its own origin (the centre of its bounding box) at cx, cy.
-# Magic refuses a new instance on an exact copy of another, so each one is made well away
-# from the cell and then moved.
-proc place {name device cx cy rotation args} {
-    box -500um -500um -500um -500um
-    magic::gencell sky130::$device $name {*}$args
-    if {[instance list exists $name] eq ""} {error "$name was not placed"}
-    select cell $name
-    if {$rotation != 0} {rotate $rotation}
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$cx - ($x2 - $x1) / 400.0}]] [um [expr {$cy - ($y2 - $y1) / 400.0}]]
-    select clear
 }
 
 # Switches and inverters are turned so that the gate contact faces away from the array

@@ -19,7 +19,7 @@ layout-netlists: $(LAYOUT_NETLISTS)
 
 # Magic carries on past a failed command and exits 0, so success is judged by the file the
 # script writes last.
-$(LAYOUT_DIR)/%.gds: layout/%.tcl
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/place.tcl
 	mkdir -p $(LAYOUT_DIR)
 	rm -f $@
 	LAYOUT_DIR=$(LAYOUT_DIR) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< \
