@@ -48,3 +48,8 @@ typical: all
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: all
 	$(PYTHON) tools/crossings.py --jobs 4 --work $(BUILD)/crossings --out doc/crossings.md
+
+# the sequencer through the kit's stock OpenROAD flow, in build/flow/orfs
+.PHONY: flow
+flow:
+	flow/flow.sh $(abspath $(BUILD))/flow/orfs

@@ -21,6 +21,7 @@ reset
 * The third regular frame runs from the wake at E984 to the wake at E1312 (t_clock is 20 us).
 * VDD's current is the macro's alone: the clock and PD sources feed only the input buffers'
 * gates, and the load draws only its gate leakage.
+save i(vdd) v(vref) v(x_erdo.en) v(x_erdo.samp) v(x_erdo.share) v(x_erdo.vbuf)
 tran 1u 40.03m
 let period = 1/32768
 let t_from = 20e-6 + 983*period - 0.2e-6
@@ -33,5 +34,8 @@ let iavg_na = -i_frame*1e9
 let isleep_na = -i_sleep*1e9
 let frame_charge_pc = iavg_na*1e-9*328*period*1e12
 print iavg_na isleep_na frame_charge_pc
+
+* waveforms for the datasheet's plots (tools/datasheet.py)
+wrdata power_signals.txt i(vdd) v(vref) v(x_erdo.en) v(x_erdo.samp) v(x_erdo.share) v(x_erdo.vbuf)
 .endc
 .end
