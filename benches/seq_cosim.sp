@@ -46,13 +46,13 @@ meas tran first_samp_open trig v(clk) val=0.9 rise=7 targ v(samp) val=0.9 fall=1
 meas tran first_share_open trig v(clk) val=0.9 rise=8 targ v(share) val=0.9 fall=1
 meas tran first_en_fall trig v(clk) val=0.9 rise=8 targ v(en) val=0.9 fall=1
 meas tran frame_en_rise trig v(clk) val=0.9 rise=330 targ v(en) val=0.9 rise=2
-meas tran frame_samp_close trig v(clk) val=0.9 fall=330 targ v(samp) val=0.9 rise=2
+meas tran frame_samp_close trig v(clk) val=0.9 rise=331 targ v(samp) val=0.9 rise=2
 meas tran frame_samp_open trig v(clk) val=0.9 rise=332 targ v(samp) val=0.9 fall=2
 meas tran frame_share_close trig v(clk) val=0.9 fall=332 targ v(share) val=0.9 rise=2
 meas tran frame_share_open trig v(clk) val=0.9 rise=333 targ v(share) val=0.9 fall=2
 meas tran frame_en_fall trig v(clk) val=0.9 rise=333 targ v(en) val=0.9 fall=2
 meas tran next_en_rise trig v(clk) val=0.9 rise=658 targ v(en) val=0.9 rise=3
-meas tran next_samp_close trig v(clk) val=0.9 fall=658 targ v(samp) val=0.9 rise=3
+meas tran next_samp_close trig v(clk) val=0.9 rise=659 targ v(samp) val=0.9 rise=3
 
 * sleep levels
 * E6 is at 234 us, E328 at 10.06 ms, E331 at 10.15 ms and E656 at 20.07 ms.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by reading, and every finding was worked as a failing case before the
 first circuit was drawn (cases 1 to 13). The changed plan after the first cut was read again
 (cases 14 to 18), and the first cut itself was reviewed as built, from its netlists, decks and
-waveforms (cases 19 to 31). The table gives each case, its severity, what was changed and the
+waveforms (cases 19 to 31). The sample filter and the sequencer's later timing were reviewed in
+the same way once the held-noise bench had measured the core (cases 32 to 34). The table gives each case, its severity, what was changed and the
 test or run that covers it. Where a test is not built yet, the row says so and the item stands
 in ``signoff/pending``. Figures named "CI" come from the CI run of the commit that
 ``README.md`` names.
@@ -241,3 +242,28 @@ in ``signoff/pending``. Figures named "CI" come from the CI run of the commit th
        ``tools/seqbench.py``, the resistor post script and the failure paths of the held-VREF
        figures.
      - ``make test`` (unit tests).
+   * - 32
+     - high
+     - The held noise came to 467 uV at tt against 200 uV. The core's noise at VBUF is 1.6 mV
+       rms, not the 400 uV budgeted, and the sample took all of its band.
+     - erdo_sh samples through a 2.4 MOhm filter (R·Cs about 5 us). A transmission gate on
+       SHARE bypasses it in the first refresh, when SHARE closes with SAMP still closed.
+     - ``noise`` row at three corners (the bench multiplies VBUF's density by the measured
+       response of the extracted sample network).
+   * - 33
+     - high
+     - With the filter, a regular SAMP from the middle of count 0 kept a trace of the bandgap's
+       start at ss (VBG peaks at 1.32 V 20 us after the wake): VS ended the sample 6.8 mV high
+       and the settle took 49.2 us.
+     - A regular SAMP closes for count 1 only, a whole cycle after EN rises. This replaces the
+       half-cycle delay of case 30, which it keeps.
+     - ``wake``, ``wake_late``, ``wake_high`` and ``settle`` rows at three corners;
+       ``logic_bench`` against the reference model; ``make cosim-smoke``.
+   * - 34
+     - medium
+     - Every flop of the sequencer was clocked in every cycle, about 10.5 nA from the clock
+       pins alone, against a budget of 10 nA.
+     - Ripple low bits, upper bits clocked once in eight cycles and the wake flops behind the
+       kit's clock gate: 5.0 nA from the flow's power report.
+     - ``seq_current`` row and the ``total_current_na`` goal; ``logic_bench_gl`` and
+       ``logic_reset_gl`` on the routed netlist.

@@ -1,4 +1,4 @@
-# erdo_sh layout: sample and share switches beside a 6 x 2 MIM array (Cs and Ch)
+# erdo_sh layout: sample and share switches and the sample filter's strips beside a 6 x 2 MIM array (Cs and Ch)
 
 set out_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
@@ -81,17 +81,21 @@ for {set col 0} {$col < $columns} {incr col} {
 
 # Switch area
 # Every vertical run is met2 and every horizontal one met1, except the SAMP and SHARE feeds,
-# which cross their inverters on met2. Columns from the array outwards: VSS, VREF, VS, VBUF,
-# VDD, then the devices, then the gate columns and the inverters. The clocked nets never come
-# left of the switch devices.
+# which cross their inverters on met2, and the two tracks along the lower edge to the filter.
+# Columns from the array outwards: VSS, VREF (VBUF below the switches), VS, VBUF_F, VDD, then
+# the devices, then the gate columns and the inverters, then the bypass's SHARE and SHARE_B
+# feeds. The clocked nets never come left of the switch devices.
 set vss_x {152.1 152.8}
 set vref_x {153.2 153.7}
+set vbuf_x $vref_x
 set vs_x {154.1 154.6}
-set vbuf_x {155.0 155.5}
+set filter_x {155.0 155.5}
 set vdd_x {155.9 156.6}
 set gate_x {160.6 161.1}
 set gate_b_x {161.5 162.0}
 set joiner_x {165.1 165.7}
+set share_x {166.3 166.8}
+set share_b_x {167.2 167.7}
 set switch_x 158.6
 set inverter_x 163.6
 
@@ -113,6 +117,7 @@ array set outline {
     nfet_01v8,0.42 {-0.365 0.055 0.215 0.815}
     pfet_01v8,0.42 {-0.39 0.03 0.235 0.84}
     pfet_01v8,1.68 {-1.02 0.66 0.865 1.47}
+    nfet_01v8,1.68 {-0.995 0.685 0.845 1.445}
 }
 
 proc edge {device w cx index} {
@@ -155,6 +160,8 @@ set row_a 43.5
 set row_b 40.0
 set row_c 37.0
 set row_d 33.5
+set row_e 30.0
+set row_f 26.5
 
 # share pair and its inverter
 mos XMshare_p pfet_01v8 0.42 $switch_x $row_a
@@ -178,7 +185,7 @@ column metal2 $gate_b_x [expr {$row_b + 0.105}] [expr {$row_a + 0.2}]
 gate nfet_01v8 0.42 $switch_x $row_b [lindex $gate_x 1]
 via $gate_x [expr {$row_b - 0.145}] [expr {$row_b + 0.145}]
 column metal2 $gate_x [expr {$row_b - 0.55}] [expr {$row_b + 0.2}]
-rect metal2 [lindex $gate_x 0] [expr {$row_b - 0.55}] [lindex $joiner_x 1] [expr {$row_b - 0.25}]
+rect metal2 [lindex $gate_x 0] [expr {$row_b - 0.55}] [lindex $share_x 1] [expr {$row_b - 0.25}]
 via $joiner_x [expr {$row_b - 0.55}] [expr {$row_b - 0.25}]
 gate pfet_01v8 0.42 $inverter_x $row_a [lindex $joiner_x 0]
 gate nfet_01v8 0.42 $inverter_x $row_b [lindex $joiner_x 0]
@@ -194,9 +201,9 @@ mos XMsample_p pfet_01v8 1.68 $switch_x $row_d
 mos XMsample_inv_p pfet_01v8 0.42 $inverter_x $row_d
 
 terminal nfet_01v8 0.42 $switch_x $row_c top $vs_x
-terminal nfet_01v8 0.42 $switch_x $row_c bottom $vbuf_x
+terminal nfet_01v8 0.42 $switch_x $row_c bottom $filter_x
 terminal pfet_01v8 1.68 $switch_x $row_d top $vs_x
-terminal pfet_01v8 1.68 $switch_x $row_d bottom $vbuf_x
+terminal pfet_01v8 1.68 $switch_x $row_d bottom $filter_x
 
 gate pfet_01v8 1.68 $switch_x $row_d [lindex $gate_b_x 1]
 via $gate_b_x [expr {$row_d - 0.145}] [expr {$row_d + 0.145}]
@@ -218,6 +225,64 @@ column metal1 $joiner_x [expr {$row_d - 0.2}] [expr {$row_c + 0.6}]
 rail $row_c top [lindex $vss_x 0] [edge nfet_01v8 0.42 $inverter_x 3] $vss_x
 rail $row_d bottom [lindex $vdd_x 0] [edge pfet_01v8 0.42 $inverter_x 3] $vdd_x
 
+# bypass pair
+# Its gates take SHARE and SHARE_B from the share inverter on two columns right of the joiners.
+mos XMbypass_n nfet_01v8 1.68 $switch_x $row_e
+mos XMbypass_p pfet_01v8 1.68 $switch_x $row_f
+
+terminal nfet_01v8 1.68 $switch_x $row_e top $filter_x
+terminal nfet_01v8 1.68 $switch_x $row_e bottom $vbuf_x
+terminal pfet_01v8 1.68 $switch_x $row_f top $vbuf_x
+terminal pfet_01v8 1.68 $switch_x $row_f bottom $filter_x
+
+gate nfet_01v8 1.68 $switch_x $row_e [lindex $share_x 1]
+via $share_x [expr {$row_e - 0.145}] [expr {$row_e + 0.145}]
+column metal2 $share_x [expr {$row_e - 0.2}] [expr {$row_b - 0.25}]
+
+gate pfet_01v8 1.68 $switch_x $row_f [lindex $share_b_x 1]
+via $share_b_x [expr {$row_f - 0.145}] [expr {$row_f + 0.145}]
+column metal2 $share_b_x [expr {$row_f - 0.2}] [expr {$row_b + 1.85}]
+rect metal2 [lindex $gate_b_x 0] [expr {$row_b + 1.55}] [lindex $share_b_x 1] [expr {$row_b + 1.85}]
+
+rail $row_e bottom [lindex $vss_x 0] [edge nfet_01v8 1.68 $switch_x 3] $vss_x
+rail $row_f bottom [lindex $vdd_x 0] [edge pfet_01v8 1.68 $switch_x 3] $vdd_x
+
+# Sample filter
+# One generator instance holds the 20 strips of 42 um, which fill the cell's height. The chain
+# runs from the VBUF_F end at the lower head of the strip next to the switches and turns at
+# alternate ends, so both of its ends are at the bottom and each link is a met1 bar across
+# two neighbouring heads.
+set strip_count 20
+set strip_length 42
+set strip_pitch 1.17
+set first_x 169.2
+set head_y 21.3
+set head_h 1.4
+set res_y [expr {47.6 - ($strip_length + 4.16) / 2}]
+set res_x [expr {$first_x + ($strip_count - 1) * $strip_pitch / 2}]
+place XRfilter sky130_fd_pr__res_xhigh_po_0p69 $res_x $res_y 0 w 0.69 l $strip_length nx $strip_count m 1 \
+    guard 0 viagl 0 viagr 0 viagt 0 viagb 0
+
+proc strip_x {index} {
+    global first_x strip_pitch
+    return [expr {$first_x + $index * $strip_pitch}]
+}
+
+for {set index 0} {$index < $strip_count - 1} {incr index} {
+    if {$index % 2 == 0} {set y [expr {$res_y + $head_y}]} else {set y [expr {$res_y - $head_y - $head_h}]}
+    rect metal1 [expr {[strip_x $index] - 0.295}] $y [expr {[strip_x [expr {$index + 1}]] + 0.295}] [expr {$y + $head_h}]
+}
+
+# the chain's ends, each dropped to its track along the lower edge
+set low_head [expr {$res_y - $head_y - 0.7}]
+set last_x [strip_x [expr {$strip_count - 1}]]
+rect metal1 [expr {$first_x - 0.16}] 0.84 [expr {$first_x + 0.16}] $low_head
+rect via1 [expr {$first_x - 0.16}] 0.84 [expr {$first_x + 0.16}] 1.16
+rect metal2 [lindex $filter_x 0] 0.8 [expr {$first_x + 0.16}] 1.2
+rect metal1 [expr {$last_x - 0.16}] 0.14 [expr {$last_x + 0.16}] $low_head
+rect via1 [expr {$last_x - 0.16}] 0.14 [expr {$last_x + 0.16}] 0.46
+rect metal2 [lindex $vbuf_x 0] 0.1 [expr {$last_x + 0.16}] 0.5
+
 # VREF bus and its drop to met2
 rect metal4 0 $bus_y1 [expr {[lindex $vref_x 1] + 0.05}] $bus_y2
 rect metal3 {*}[span $vref_x 45.4 47.3]
@@ -236,13 +301,15 @@ rect metal3 {*}[span $vs_x [expr {$gap_y - 2.33}] [expr {$gap_y - 0.83}]]
 rect via2 {*}[inset $vs_x [expr {$gap_y - 2.23}] [expr {$gap_y - 1.73}]]
 
 # analog columns
-# VREF drops from its bus, VS rises from the met5 strap, VBUF comes up from the lower edge.
+# VREF drops from its bus, VS rises from the met5 strap, VBUF and VBUF_F come up from their
+# tracks along the lower edge.
 column metal2 $vref_x [expr {$row_b + 0.105}] 46.05
 column metal2 $vs_x [expr {$gap_y - 2.33}] [expr {$row_a - 0.105}]
-column metal2 $vbuf_x 0 [expr {$row_c - 0.105}]
+column metal2 $filter_x 0.8 [expr {$row_c - 0.105}]
+column metal2 $vbuf_x 0 [expr {$row_e - 0.105}]
 
 # supplies
-column metal2 $vdd_x [expr {$row_d - 0.95}] [expr {$row_a + 0.95}]
+column metal2 $vdd_x [expr {$row_f - 0.95}] [expr {$row_a + 0.95}]
 column metal2 $vss_x 1.0 [expr {$row_b - 0.64}]
 rect via2 {*}[inset $vss_x 1.1 32.0]
 
@@ -254,6 +321,7 @@ pin SHARE metal1 4 {*}[span $joiner_x [expr {$row_b - 0.6}] [expr {$row_a + 0.2}
 pin VBUF metal2 5 {*}[span $vbuf_x 0 1.0]
 pin VREF metal4 6 0 $bus_y1 2.0 $bus_y2
 tag VS metal2 {*}[span $vs_x 24.0 30.0]
+tag VBUF_F metal2 {*}[span $filter_x 10.0 20.0]
 tag SHARE_B metal2 {*}[span $gate_b_x [expr {$row_b + 0.5}] [expr {$row_a - 0.5}]]
 tag SAMP_B metal2 {*}[span $gate_b_x [expr {$row_d + 0.5}] [expr {$row_c - 0.5}]]
 

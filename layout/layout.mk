@@ -9,7 +9,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS += erdo_sh erdo_bgr
 LAYOUT_DIR := $(BUILD)/layout
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
-LAYOUT_NETLISTS := $(LAYOUT_DIR)/erdo_bgr.merged.spice
+LAYOUT_NETLISTS := $(LAYOUT_DIR)/erdo_bgr.merged.spice $(LAYOUT_DIR)/erdo_sh.merged.spice
 
 .PHONY: layout layout-netlists layout-plots
 
@@ -34,6 +34,14 @@ $(LAYOUT_DIR)/erdo_bgr.merged.spice: $(LAYOUT_DIR)/erdo_bgr.gds layout/merge_str
 	signoff extract signoff/erdo_bgr.toml erdo_bgr -D merged= --out $(LAYOUT_DIR)/extract --to $(LAYOUT_DIR)/magic
 	$(PYTHON) layout/merge_strips.py $(LAYOUT_DIR)/magic/erdo_bgr.spice --schematic netlist/erdo_bgr.spice \
 		--cell erdo_bgr --out $@
+
+# erdo_sh's own extraction, its filter strips merged in the same way
+$(LAYOUT_DIR)/erdo_sh.merged.spice: $(LAYOUT_DIR)/erdo_sh.gds layout/merge_strips.py \
+		netlist/erdo_sh.spice signoff/erdo_sh.toml
+	rm -f $@ $(LAYOUT_DIR)/magic/erdo_sh.spice
+	signoff extract signoff/erdo_sh.toml erdo_sh --out $(LAYOUT_DIR)/extract_sh --to $(LAYOUT_DIR)/magic
+	$(PYTHON) layout/merge_strips.py $(LAYOUT_DIR)/magic/erdo_sh.spice --schematic netlist/erdo_sh.spice \
+		--cell erdo_sh --out $@
 
 layout-plots: $(LAYOUT_CELLS:%=doc/%_layout.png)
 

@@ -28,7 +28,7 @@ X_BIAS VDD VSS EN VBN erdo_bias tc_res={tc_res_kit}
 X_BGR VDD VSS EN VG VA VB VBG erdo_bgr tc_res={tc_res_kit}
 X_AMP VDD VSS EN VBN VB VA VG erdo_amp tc_res={tc_res_kit}
 X_BUF VDD VSS EN VBN VBG VBUF VBUF erdo_ota
-X_SH VDD VSS SAMP SHARE VBUF VREF erdo_sh
+X_SH VDD VSS SAMP SHARE VBUF VREF erdo_sh tc_res={tc_res_kit}
 
 * VBUF clamp, only while EN is low
 XMCL VBUF ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; SAMP is open before EN falls, so this never meets a closed switch

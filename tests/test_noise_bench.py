@@ -77,6 +77,49 @@ class Integrals(unittest.TestCase):
             noise_bench.check_top(frequency, np.full(201, 1e-6))
 
 
+class SampleFilter(unittest.TestCase):
+    """A single pole at 2 kHz as simulated."""
+
+    def setUp(self):
+        self.frequency = np.geomspace(0.01, 1e10, 241)
+        self.gain = 1 / np.sqrt(1 + (self.frequency / 2e3) ** 2)
+
+    def test_power_gain_of_a_pole(self):
+        points = np.array([1.0, 2e3, 2e4])
+        power = noise_bench.sample_power_gain(self.frequency, self.gain, points)
+        np.testing.assert_allclose(power, [1.0, 0.5, 1 / 101], rtol=2e-3)
+
+    def test_coefficient_moves_the_pole(self):
+        # at 0.8 of its simulated value the resistor puts the pole at 2.5 kHz
+        power = noise_bench.sample_power_gain(self.frequency, self.gain, [2.5e3, 2e3], 0.8)
+        np.testing.assert_allclose(power, [0.5, 1 / (1 + 0.8 ** 2)], rtol=2e-3)
+        tau = noise_bench.corner_time_constant(self.frequency, self.gain, 0.8)
+        self.assertAlmostEqual(tau / (0.8 / (2 * math.pi * 2e3)), 1.0, delta=2e-3)
+
+    def test_time_constant(self):
+        tau = noise_bench.corner_time_constant(self.frequency, self.gain)
+        self.assertAlmostEqual(tau / (1 / (2 * math.pi * 2e3)), 1.0, delta=2e-3)
+
+    def test_filtered_white_density(self):
+        # 1 uV/rtHz under a pole at 1 kHz through the filter's pole at 2 kHz
+        density = 1e-6 / np.sqrt(1 + (self.frequency[20:200] / 1e3) ** 2)
+        sampled = density * np.sqrt(noise_bench.sample_power_gain(self.frequency, self.gain, self.frequency[20:200]))
+        total = noise_bench.total_variance(self.frequency[20:200], sampled)
+        self.assertAlmostEqual(total / (1e-12 * math.pi / 2 * 1e3 * 2e3 / 3e3), 1.0, delta=2e-3)
+
+    def test_bad_responses_fail(self):
+        with self.assertRaises(ValueError):
+            noise_bench.sample_power_gain(self.frequency, 0.5 * self.gain, [1e3])
+        with self.assertRaises(ValueError):
+            noise_bench.sample_power_gain(self.frequency[40:], self.gain[40:], [0.1])
+        with self.assertRaises(ValueError):
+            noise_bench.sample_power_gain(self.frequency, self.gain, [1e3], 0)
+        with self.assertRaises(ValueError):
+            noise_bench.corner_time_constant(self.frequency, np.ones(self.frequency.size))
+        with self.assertRaises(ValueError):
+            noise_bench.corner_time_constant(self.frequency, np.full(self.frequency.size, 0.5))
+
+
 class Parsing(unittest.TestCase):
     def test_density_file(self):
         frequency, density = noise_bench.read_density(CASES / "density_good.txt")
@@ -99,7 +142,16 @@ class Parsing(unittest.TestCase):
     def test_resistors_under_the_deck(self):
         found = noise_bench.resistors((CASES / "cells.spice").read_text())
         self.assertEqual(found["sky130_fd_pr__res_high_po"], ["xamp.xrz"])
+        self.assertEqual(found["sky130_fd_pr__res_xhigh_po_0p69"], ["xsh.x2"])
         self.assertEqual(sorted(found["sky130_fd_pr__res_xhigh_po"]),
+                         ["xamp.xpair.xinner", "xamp.xrsp", "xbgr.x3", "xbgr.xr1", "xbias.xrs", "xsh.x3"])
+
+    def test_sample_network_resistors_are_set_apart(self):
+        found = noise_bench.resistors((CASES / "cells.spice").read_text())
+        counted, sampled = noise_bench.split_sampled(found)
+        self.assertEqual(sampled, ["xsh.x2", "xsh.x3"])
+        self.assertEqual(sorted(counted), ["sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po"])
+        self.assertEqual(sorted(counted["sky130_fd_pr__res_xhigh_po"]),
                          ["xamp.xpair.xinner", "xamp.xrsp", "xbgr.x3", "xbgr.xr1", "xbias.xrs"])
 
     def test_every_leaf_is_given(self):
@@ -160,16 +212,24 @@ class Command(unittest.TestCase):
         self.assertAlmostEqual(figures["kt_c_uv"], math.sqrt(kt_c) * 1e6, places=4)
         total = 1e-12 * 1e3 * math.pi / 2
         self.assertAlmostEqual(figures["vbuf_rms_uv"] / (math.sqrt(total) * 1e6), 1.0, delta=2e-3)
-        held = kt_c + share_noise.white_gain(2.1 / 11.5) * total
+        # the stand-in's filter pole, 2.7 kHz as simulated, lies at 3 kHz with the coefficient of 0.9
+        sampled = total * 3e3 / (1e3 + 3e3)
+        self.assertAlmostEqual(figures["sampled_rms_uv"] / (math.sqrt(sampled) * 1e6), 1.0, delta=2e-3)
+        self.assertAlmostEqual(figures["sample_tau_us"], 1e6 / (2 * math.pi * 3e3), delta=0.1)
+        held = kt_c + share_noise.white_gain(2.1 / 11.5) * sampled
         self.assertAlmostEqual(figures["held_uv"] / (math.sqrt(held) * 1e6), 1.0, delta=5e-3)
         self.assertAlmostEqual(figures["vbuf_density_uv_rthz"], 1 / math.sqrt(2), delta=1e-3)
         self.assertIn("adds the body's 4kT/R to each of its 5 instances", done.stderr)
+        self.assertIn("xsh.x3: no body loop", done.stderr)
+        loops = (self.run_folder / "core" / "body_loops.spice").read_text()
+        self.assertIn("xbias.xrs", loops)
+        self.assertNotIn("xsh.", loops)
         rows = (self.run_folder / "noise_density.txt").read_text().splitlines()
         self.assertTrue(rows[0].startswith("#"))
         self.assertEqual(len(rows), 202)
 
     def test_failures(self):
-        for mode in ("vbg", "error", "missing", "garbled", "fix_short"):
+        for mode in ("vbg", "error", "missing", "garbled", "fix_short", "sample_missing", "sample_low", "sample_flat"):
             with self.subTest(mode):
                 done, figures = self.run_bench(mode)
                 self.assertNotEqual(done.returncode, 0)

@@ -1,4 +1,4 @@
-"""Held noise of VREF at the corner, an estimate: the core's .noise at VBUF through the share recursion, plus kT/Ch.
+"""Held noise of VREF at the corner, an estimate: the core's .noise at VBUF through the sample filter and the share recursion, plus kT/Ch.
 
     python3 tools/noise_bench.py    (a command bench of signoff/erdo.toml)
 """
@@ -40,6 +40,42 @@ F_LOW = 0.1
 POINTS_PER_DECADE = 200
 TOP_DECADE_SHARE = 0.01
 REPORT_HZ = 1e3
+
+# Sample filter
+# The sampled noise is VBUF's density times |H|^2 of the sample network, VBUF to VS through the
+# filter resistor and the sample switch, measured by an AC run of erdo_sh as the netlist gives it.
+# We chose this over the density at VS in the core deck, where the network's own thermal noise
+# would be counted on top of the kT/C that it already leaves. For the same reason the filter's
+# resistor, which is under xsh, gets no body loop in the core deck (split_sampled).
+SAMPLED_INSTANCE = "xsh"
+RESPONSE_LOW = 0.99
+# ngspice drops res_xhigh_po's coefficient, and this deck leaves erdo_sh's tc_res at 1, so the
+# response is read at f times the kit's factor at the deck's temperature, R(T)/R as
+# erdo_tc.spice gives it. That is exact for a pole set by the filter resistor, which is 99% of the
+# network's resistance.
+SAMPLE_BODY = """* Erdo sample filter: VBUF to VS through erdo_sh, SAMP closed and SHARE open
+.option sparse gmin=1e-15
+.param res_temp=27
+
+vdd vdd 0 {vdd}
+vbuf vbuf 0 dc 0.6 ac 1
+xsh vdd 0 vdd 0 vbuf vref erdo_sh
+rhold_vref vref vbuf 1g
+vcoefficient coefficient 0 {tc_res_kit}
+
+.control
+set num_threads=1
+alterparam res_temp = $temp
+reset
+op
+let tc_res = v(coefficient)
+print tc_res > coefficient.txt
+ac dec 20 0.01 10g
+let gain = mag(v(xsh.vs))
+wrdata sample_response.txt gain
+.endc
+.end
+"""
 
 
 def env(name):
@@ -108,6 +144,22 @@ def resistors(text, instances=INSTANCES):
             raise ValueError(f"no subcircuit {cell} in the netlist")
         walk(path, cell)
     return found
+
+
+def split_sampled(found):
+    """Resistors outside the sample network, as {type: [path]}, and the paths inside it.
+
+    The sample network's resistors are neither checked nor given body loops, because their thermal
+    noise is part of the kT/C that the sample leaves.
+    """
+    counted, sampled = {}, []
+    for kind, paths in found.items():
+        for path in paths:
+            if path.split(".")[0] == SAMPLED_INSTANCE:
+                sampled.append(path)
+            else:
+                counted.setdefault(kind, []).append(path)
+    return counted, sorted(sampled)
 
 
 # decks
@@ -228,8 +280,8 @@ def resistor_verdict(kind, raw, fixed, resistance, temp_c):
     raise ValueError(f"{kind} makes {raw / expected:.3f} of its 4kTR in .noise{shown}")
 
 
-def read_density(path):
-    """Frequency and V/rtHz columns, as wrdata writes them: finite, positive, in rising frequency."""
+def read_density(path, what="density"):
+    """Frequency and V/rtHz (or gain) columns, as wrdata writes them: finite, positive, in rising frequency."""
     with open(path) as handle:
         rows = [line.split() for line in handle if line.strip() and not line.lstrip().startswith(("#", "*"))]
     try:
@@ -237,10 +289,10 @@ def read_density(path):
     except ValueError:
         raise ValueError(f"{path}: unreadable number") from None
     if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected ten rows or more of frequency and density")
+        raise ValueError(f"{path}: expected ten rows or more of frequency and {what}")
     frequency, density = data[:, 0], data[:, 1]
     if not (np.all(np.isfinite(data)) and np.all(frequency > 0) and np.all(density > 0)):
-        raise ValueError(f"{path}: a frequency or density is not a positive number")
+        raise ValueError(f"{path}: a frequency or {what} is not a positive number")
     if np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path}: frequency does not rise")
     return frequency, density
@@ -256,6 +308,38 @@ def power_law_integral(f_from, f_to, psd_from, psd_to):
     safe = np.where(near, 1.0, rise)
     general = psd_from * f_from / safe * np.expm1(safe * span)
     return np.where(near, psd_from * f_from * span, general)
+
+
+def sample_power_gain(response_frequency, gain, points, coefficient=1.0):
+    """|H|^2 of the sample network at points, read at points times the resistor's coefficient.
+
+    The gain is interpolated as a power law between the measured points. It must start at 1, so
+    the network passes VBUF's level, and the sweep must hold every point it is read at.
+    """
+    response_frequency, gain = np.asarray(response_frequency, float), np.asarray(gain, float)
+    if not coefficient > 0:
+        raise ValueError(f"the resistor's coefficient must be positive, got {coefficient}")
+    if abs(gain[0] - 1) > 1 - RESPONSE_LOW:
+        raise ValueError(f"the sample network passes {gain[0]:.4f} of VBUF at {response_frequency[0]:g} Hz, not 1")
+    read = np.asarray(points, float) * coefficient
+    if read.min() < response_frequency[0] * (1 - 1e-9) or read.max() > response_frequency[-1] * (1 + 1e-9):
+        raise ValueError(f"the response sweep {response_frequency[0]:g} to {response_frequency[-1]:g} Hz "
+                         f"misses {read.min():g} to {read.max():g} Hz")
+    return psd_at(response_frequency, gain, read)
+
+
+def corner_time_constant(response_frequency, gain, coefficient=1.0):
+    """R Cs of the sample network, 1 / (2 pi f) where |H|^2 first falls to one half, in s."""
+    response_frequency, gain = np.asarray(response_frequency, float), np.asarray(gain, float)
+    power = gain ** 2
+    below = np.nonzero(power <= 0.5)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the sample network has no -3 dB point in its sweep")
+    k = below[0]
+    span = np.log(response_frequency[k] / response_frequency[k - 1])
+    step = (np.log(0.5) - np.log(power[k - 1])) / (np.log(power[k]) - np.log(power[k - 1]))
+    corner = response_frequency[k - 1] * math.exp(step * span) / coefficient
+    return 1 / (2 * math.pi * corner)
 
 
 def psd_at(frequency, density, points):
@@ -318,8 +402,10 @@ def main():
     temp, vdd = float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD"))
     netlist = open(env("SIGNOFF_NETLIST")).read()
     leaves_given(netlist)
-    found = resistors(netlist)
+    found, sampled_paths = split_sampled(resistors(netlist))
     kinds = sorted(found)
+    for path in sampled_paths:
+        print(f"note: {path}: no body loop, its noise is part of the sampled kT/C", file=sys.stderr)
 
     # resistor types and capacitances
     parts_dir = os.path.join(folder, "parts")
@@ -347,14 +433,22 @@ def main():
         else:
             silent.append(kind)
             note = (f"{checks[f'fix{index}'] / expected:.3f} with a body loop, so the bench adds the body's "
-                    f"4kT/R to each of its {len(found[kind])} instances")
+                    f"4kT/R to each of its {len(found[kind])} instances outside the sample network")
         print(f"note: {kind}: {raw / expected:.3f} of its 4kTR in .noise, {note}", file=sys.stderr)
+
+    # sample network
+    sample_dir = os.path.join(folder, "sample")
+    tc = open(os.path.join(ROOT, "netlist/erdo_tc.spice")).read()
+    run_deck(sample_dir, "sample", deck("Erdo sample filter", temp, vdd, SAMPLE_BODY, tc), {},
+             ["coefficient.txt", "sample_response.txt"])
+    coefficient = read_values(os.path.join(sample_dir, "coefficient.txt"), ["tc_res"])["tc_res"]
+    response_frequency, gain = read_density(os.path.join(sample_dir, "sample_response.txt"), "gain")
+    tau = corner_time_constant(response_frequency, gain, coefficient)
 
     # core at its working point
     core_dir = os.path.join(folder, "core")
     paths = [(path, kind) for kind in silent for path in found[kind]]
     loop_elements, loop_control = body_loops(paths)
-    tc = open(os.path.join(ROOT, "netlist/erdo_tc.spice")).read()
     body = open(os.path.join(ROOT, "benches/noise_core.inc")).read()
     run_deck(core_dir, "core", deck("Erdo held noise", temp, vdd, body, tc), {
         "body_loops.spice": loop_elements,
@@ -376,7 +470,8 @@ def main():
     # held noise
     cs, ch = caps["cs_f"], caps["ch_f"]
     a = share_noise.ratio(cs, ch)
-    flicker, white = held_parts(frequency, density, a, CLOCK_HZ / FRAME_CYCLES)
+    sampled = density * np.sqrt(sample_power_gain(response_frequency, gain, frequency, coefficient))
+    flicker, white = held_parts(frequency, sampled, a, CLOCK_HZ / FRAME_CYCLES)
     kt_c = share_noise.held_variance(share_noise.kelvin(temp), ch)
     held = kt_c + white + flicker
     figures = {
@@ -386,6 +481,8 @@ def main():
         "flicker_uv": math.sqrt(flicker) * 1e6,
         "vbuf_density_uv_rthz": math.sqrt(float(psd_at(frequency, density, [REPORT_HZ])[0])) * 1e6,
         "vbuf_rms_uv": math.sqrt(total_variance(frequency, density)) * 1e6,
+        "sampled_rms_uv": math.sqrt(total_variance(frequency, sampled)) * 1e6,
+        "sample_tau_us": tau * 1e6,
         "cs_pf": cs * 1e12,
         "ch_pf": ch * 1e12,
         "vbg_v": point["vbg_v"],
@@ -395,8 +492,9 @@ def main():
             raise ValueError(f"{name} is not a finite number")
         print(f"{name} = {value:.6g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"note: an estimate, .noise of the awake core at {temp:g} C as if it ran continuously, sampled each "
-          f"frame through the share recursion (a = {a:.4f}), plus kT/Ch; ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s",
+    print(f"note: an estimate, .noise of the awake core at {temp:g} C as if it ran continuously, through the sample "
+          f"network's measured response (resistor coefficient {coefficient:.4f} applied), sampled each frame through "
+          f"the share recursion (a = {a:.4f}), plus kT/Ch; ngspice CPU {cpu.ru_utime + cpu.ru_stime:.1f} s",
           file=sys.stderr)
 
 

@@ -117,18 +117,23 @@ def run_point(label, temp, vdd, shared):
     return fixed_point(values["v_prev"], values["v_last"], k)
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in ("tempco", "line"):
-        raise SystemExit(__doc__)
+def shared_parts():
+    """The parts every point's deck shares; fails unless the cosim image and every leaf are given."""
     if not os.path.exists(os.path.join(ROOT, COSIM)):
         raise SystemExit(f"{COSIM} is missing; run make")
     leaves_given()
-    shared = {
+    return {
         "kit": kit_cells(),
         "core": core_text(),
         "fixture": fixture_text(),
         "body": open(os.path.join(ROOT, "benches/vinf_point.inc")).read(),
     }
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("tempco", "line"):
+        raise SystemExit(__doc__)
+    shared = shared_parts()
     vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
     if argv[1] == "tempco":
         points = [(f"t{t}c", t, vdd) for t in TEMPS]

@@ -41,7 +41,7 @@ module erdo_seq_model (
             endcase
         else
             case (cycles % FRAME)
-                0:       {en, samp, share} = second_half ? 3'b110 : 3'b100;
+                0:       {en, samp, share} = 3'b100;
                 1:       {en, samp, share} = 3'b110;
                 2:       {en, samp, share} = second_half ? 3'b101 : 3'b100;
                 default: {en, samp, share} = 3'b000;

@@ -23,4 +23,6 @@ xinp mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=10 nf=1
 .ends erdo_ota
 .subckt erdo_sh VDD VSS SAMP SHARE VBUF VREF
 X8 vs VSS sky130_fd_pr__cap_mim_m3_1 l=22.21 w=22.21
+X2 net_1 vbuf_f VSS sky130_fd_pr__res_xhigh_po_0p69 l=42
+X3 net_1 VBUF VSS sky130_fd_pr__res_xhigh_po w=0.69 l=42
 .ends erdo_sh

@@ -1,6 +1,7 @@
-"""Test stand-in for ngspice -b parts.sp and core.sp: writes the files the noise decks write, as FAKE_NGSPICE says.
+"""Test stand-in for ngspice -b parts.sp, sample.sp and core.sp: writes the files the noise decks write, as FAKE_NGSPICE says.
 
-The core's VBUF density is a white 1 uV/rtHz under a single pole at 1 kHz.
+The core's VBUF density is a white 1 uV/rtHz under a single pole at 1 kHz. The sample network is a
+single pole at 2.7 kHz as simulated, with a resistor coefficient of 0.9, so 3 kHz in fact.
 """
 
 import math
@@ -13,6 +14,7 @@ deck = os.path.basename(sys.argv[-1])
 temp = float(re.search(r"^\.temp (\S+)", open(deck).read(), re.M).group(1))
 four_kt = 4 * 1.380649e-23 * (temp + 273.15)
 WHITE, POLE = 1e-6, 1e3
+SAMPLE_POLE, COEFFICIENT = 2.7e3, 0.9
 
 print("Circuit: * stand-in")
 if deck == "parts.sp":
@@ -30,6 +32,16 @@ if deck == "parts.sp":
         handle.writelines(f"{name} = {value}\n" for name, value in values.items())
     with open("capacitance.txt", "w") as handle:
         handle.write("ch_f = 1.15e-11\ncs_f = 2.1e-12\n")
+elif deck == "sample.sp":
+    with open("coefficient.txt", "w") as handle:
+        handle.write(f"tc_res = {COEFFICIENT}\n")
+    if mode != "sample_missing":
+        pole = {"sample_flat": 1e12}.get(mode, SAMPLE_POLE)
+        level = 0.5 if mode == "sample_low" else 1.0
+        with open("sample_response.txt", "w") as handle:
+            for step in range(241):
+                frequency = 0.01 * 10 ** (step / 20)
+                handle.write(f" {frequency:.8e}  {level / math.sqrt(1 + (frequency / pole) ** 2):.8e}\n")
 elif deck == "core.sp":
     if mode == "vbg":
         print("error: the bandgap sits at VBG = 0.21 V, not near 0.600 V")

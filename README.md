@@ -11,19 +11,24 @@ and 27 C (schematic and extracted cells, see the results below).
               +-----------+   VBN
  EN --------->| erdo_bias |-----------+------------------+
               +-----------+           |                  |
-              +-----------+  VA, VB  +----------+        |
- EN --------->| erdo_bgr  |--------->| erdo_amp |  x_amp |
-              |  Banba    |<---------|          |        |
-              |  core     |   VG     +----------+        |
-              |           |  VBG     +----------+        |
-              |           |--------->| erdo_ota |  x_buf |
-              +-----------+          +----------+        |
+              #############  VA, VB  +----------+        |
+ EN ---------># erdo_bgr  #--------->| erdo_amp |  x_amp |
+              #  Banba    #<---------|          |        |
+              #  core     #   VG     +----------+        |
+              #           #  VBG     +----------+        |
+              #           #--------->| erdo_ota |  x_buf |
+              #############          +----------+        |
                                           | VBUF         |
- CLK --> buf --+                     +----------+        |
- PD  --> buf --+--> sequencer ------>| erdo_sh  |--> VREF (Ch, 1 pF load)
-                   (erdo_seq)  SAMP, | Cs  Ch   |
-                      EN       SHARE +----------+
+ CLK --> buf --+                     ############        |
+ PD  --> buf --+--> sequencer ------># erdo_sh  #--> VREF (Ch, 1 pF load)
+                   (erdo_seq,  SAMP, # Cs  Ch   #
+                    routed)    SHARE ############
+                      EN
 ```
+
+Blocks drawn with # are laid out in Magic and simulated as their extracted layouts. The sequencer
+is synthesised, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, and the other
+blocks are schematics.
 
 ## Pins
 

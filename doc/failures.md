@@ -311,3 +311,60 @@ Vn-1)·k/(1 - k) moves by 1 + k/(1 - k), about 6.5, times any change of the last
 38 uV by which that one share differed between the runs read as 0.25 mV, and the box tempco at ff
 as 20.3 against 14.3 ppm/C. The tempco figures carry numerical spread of that order.
 
+
+## The sequencer drew about as much as its budget
+
+With all of its flops clocked in every cycle, the first sequencer came to about 10.5 nA at
+32.768 kHz from the kit's clock-pin energy alone. A first rework kept two low bits on the clock
+and put seven upper bits behind one clock gate, and still drew 9.8 nA (flow power report, tt),
+because the wake flops' next-count logic followed the low bits in every cycle. The wake flops now
+keep their own short count, which brought it to 6.9 nA, and the low bits became a ripple counter
+with the upper bits counting to 41 on the third bit's falling edge, which dropped one gate:
+5.04 nA, with only the lowest bit and one clock gate seeing every clk edge.
+
+## The stock clock tree cost more than the counter
+
+TritonCTS put 15 clkbuf_8 on a design of about 20 sinks, building H-trees and delay buffers to
+balance the gated and rippled clocks. The clock nets are short and the clock is 32.768 kHz, so
+`flow/pre_cts.tcl` tells the tree builder to skip them.
+
+## A recovery miss of -15 us that was not there
+
+PD's input delay, set for its rising-edge flops, was also checked against the falling edge for
+the falling-edge copies of the sample and share windows. Those copies are cleared by PD and copy
+flops that PD also clears, so a release near a falling edge leaves them low either way. The SDC
+says so and sets that path false.
+
+## Hold misses from two corners in one session
+
+With slow and fast loaded together, the rippled clocks' latency mixed the corners (a fast launch
+against a slow capture), and the flow's final report showed hold at -0.59 and -1.05 ns. The flow's
+repair steps saw no miss and inserted no padding. `flow/timing.tcl` now reads one corner a session,
+and the flow bench takes its slack from those reports (0.197 ns at fast, 0.626 ns at slow).
+
+## The sample took the core's whole noise band
+
+The first held-noise estimate gave 467 uV at tt, 428 uV at ss and 502 uV at ff (noise bench,
+70 C) against the specification's 200 uV. The core's noise at VBUF is about 1.6 mV rms, four
+times the 400 uV that the plan budgeted, flat at about 2.4 uV/rtHz to 50 kHz with a peak near
+100 kHz from the bandgap loop, and 94% of it comes from x_amp and erdo_bias. The sample switch
+is small and Cs followed VBUF over its whole band. erdo_sh now samples through a 2.4 MOhm
+res_xhigh_po filter (R·Cs about 5 us), which a transmission gate on SHARE bypasses in the first
+refresh, so the buffer still drives Ch at its own rate there. The held noise came to 157 uV at
+tt, 145 uV at ss and 172 uV at ff.
+
+## The filter remembered the core's start at ss
+
+With a 3.4 MOhm filter (7 us) and SAMP closing in the middle of count 0, Cs still followed the
+bandgap's start at ss, where VBG peaks at 1.32 V 20 us after the wake and VBUF settles only
+after about 35 us. VS ended the sample 6.8 mV above VBUF, the held value moved by the same, and
+the wake rows (10 ms, as V-infinity was no longer the first refresh's level) and the settle
+(49.2 us) failed at ss. 2.4 and 1.85 MOhm still failed the settle (48.0 and 46.2 us) and the
+smaller one lost the noise row at ff. A regular SAMP now closes for count 1 only, a whole cycle
+after EN rises, and the filter is 2.4 MOhm.
+
+## A minimum bypass slowed the first refresh from VDD
+
+The first bypass pair was of minimum width, and the first refresh from Ch at VDD pulls Ch down
+through it, the sample switch and the share switch in series. The wake after a late release took
+100.6 us at ss against 96.6 us before the filter. The pair is now four times as wide (97.6 us).
