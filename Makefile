@@ -53,3 +53,10 @@ crossings: all
 .PHONY: flow
 flow:
 	flow/flow.sh $(abspath $(BUILD))/flow/orfs
+
+# doc/datasheet.md and its plots from a whole signoff run (make test) of commit COMMIT
+RUN ?= $(BUILD)/signoff
+.PHONY: datasheet
+datasheet:
+	test -n "$(COMMIT)" || { echo "give COMMIT, the commit whose run is in $(RUN)"; exit 1; }
+	$(PYTHON) tools/datasheet.py --commit $(COMMIT) --run $(RUN) --out doc

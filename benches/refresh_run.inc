@@ -9,13 +9,13 @@
 * first release, Ch at start_level times VDD
 * Edge n after it, En, is at t_clock + (n - 1)*period. The held value needs one regular frame:
 * VREF after the first refresh (E6) and before the first regular wake (E328) gives the drift of
-* a sleep, and VREF after the first regular share (E331) plus that drift gives the frame.
+* a sleep, and VREF after the first regular share (E331 and a half) plus that drift gives the frame.
 .param t_release={t_clock - 1u}
 .param t_e2={t_clock + period}
 .param t_refresh_end={t_clock + 6*period}
 .param t_sleep={t_clock + 5*period + 1u}
 .param t_prev={t_clock + 327*period - 0.2u}
-.param t_share={t_clock + 330*period + 1u}
+.param t_share={t_clock + 330.5*period + 1u}
 * the next frame's instant, before E656, which the run stops short of
 .param t_next={t_clock + 655*period - 0.2u}
 .param t_cs={t_share + 20u}

@@ -47,9 +47,9 @@ meas tran first_share_open trig v(clk) val=0.9 rise=8 targ v(share) val=0.9 fall
 meas tran first_en_fall trig v(clk) val=0.9 rise=8 targ v(en) val=0.9 fall=1
 meas tran frame_en_rise trig v(clk) val=0.9 rise=330 targ v(en) val=0.9 rise=2
 meas tran frame_samp_close trig v(clk) val=0.9 rise=331 targ v(samp) val=0.9 rise=2
-meas tran frame_samp_open trig v(clk) val=0.9 rise=332 targ v(samp) val=0.9 fall=2
-meas tran frame_share_close trig v(clk) val=0.9 fall=332 targ v(share) val=0.9 rise=2
-meas tran frame_share_open trig v(clk) val=0.9 rise=333 targ v(share) val=0.9 fall=2
+meas tran frame_samp_open trig v(clk) val=0.9 fall=332 targ v(samp) val=0.9 fall=2
+meas tran frame_share_close trig v(clk) val=0.9 rise=333 targ v(share) val=0.9 rise=2
+meas tran frame_share_open trig v(clk) val=0.9 fall=333 targ v(share) val=0.9 fall=2
 meas tran frame_en_fall trig v(clk) val=0.9 rise=333 targ v(en) val=0.9 fall=2
 meas tran next_en_rise trig v(clk) val=0.9 rise=658 targ v(en) val=0.9 rise=3
 meas tran next_samp_close trig v(clk) val=0.9 rise=659 targ v(samp) val=0.9 rise=3

@@ -17,20 +17,20 @@
 *   1  supply ramp over 100 us with PD high, release before edge 2: first refresh
 *   2  regular wake at edge 329 (E328)
 *   3  PD high from 11 ms, release before edge 421: first refresh after a long power-down
-*   4  regular wake at edge 748; PD pulses high for 1 us in its share (edge 750 + 3/4 period)
+*   4  regular wake at edge 748; PD pulses high for 1 us in its share (edge 751 + 1/4 period)
 *   5  first refresh after that pulse
 *   6  first refresh after a 1 us pulse in sleep, released before edge 851
 *   7  first refresh after a 100 us pulse in sleep, released before edge 951
-*   8  regular wake at edge 1278; PD pulses high for 100 us in its share (edge 1280 + 3/4 period)
+*   8  regular wake at edge 1278; PD pulses high for 100 us in its share (edge 1281 + 1/4 period)
 *   9  first refresh after that pulse
 .param t_rel1={t_clock + 2*period - 1u}
 .param t_long={11m}
 .param t_rel3={t_clock + 421*period - 1u}
-.param t_share4={t_clock + 750.75*period}
+.param t_share4={t_clock + 751.25*period}
 .param t_rel6={t_clock + 851*period - 1u}
 .param t_rel7={t_clock + 951*period - 1u}
-.param t_share8={t_clock + 1280.75*period}
-.param t_stop={t_clock + 1290*period}
+.param t_share8={t_clock + 1281.25*period}
+.param t_stop={t_clock + 1291*period}
 
 * supply, with PD following it up
 VDD VDD 0 PWL(0 0 {t_ramp} {vdd})

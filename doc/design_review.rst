@@ -255,8 +255,12 @@ in ``signoff/pending``. Figures named "CI" come from the CI run of the commit th
      - With the filter, a regular SAMP from the middle of count 0 kept a trace of the bandgap's
        start at ss (VBG peaks at 1.32 V 20 us after the wake): VS ended the sample 6.8 mV high
        and the settle took 49.2 us.
-     - A regular SAMP closes for count 1 only, a whole cycle after EN rises. This replaces the
-       half-cycle delay of case 30, which it keeps.
+     - A regular SAMP closes a whole cycle after EN rises and opens in the middle of count 2,
+       and SHARE takes the first half of count 3 as EN falls, with the VBUF clamp held off until
+       SHARE opens, so VBUF cannot kick Cs through the wiring before it shares. This replaces
+       the half-cycle delay of case 30. A first try with SAMP for count 1 alone left the held
+       value 4 mV low at ff and 0 C, where the core restarts once and settles only about 58 us
+       after the wake.
      - ``wake``, ``wake_late``, ``wake_high`` and ``settle`` rows at three corners;
        ``logic_bench`` against the reference model; ``make cosim-smoke``.
    * - 34

@@ -30,8 +30,13 @@ X_AMP VDD VSS EN VBN VB VA VG erdo_amp tc_res={tc_res_kit}
 X_BUF VDD VSS EN VBN VBG VBUF VBUF erdo_ota
 X_SH VDD VSS SAMP SHARE VBUF VREF erdo_sh tc_res={tc_res_kit}
 
-* VBUF clamp, only while EN is low
-XMCL VBUF ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; SAMP is open before EN falls, so this never meets a closed switch
+* VBUF clamp, only while EN and SHARE are both low
+* A regular share comes after EN falls. Clamped then, VBUF and the filter node behind it would
+* fall 0.6 V beside VS and kick Cs by about 1 mV through their wiring just before it shares
+* (model bench at ff, 70 C, extracted erdo_sh), so the clamp waits until SHARE opens.
+XISHARE SHARE VSS VSS VDD VDD SHAREB sky130_fd_sc_hd__inv_1
+XMCL VBUF ENB NCL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; SAMP is open before EN falls, so this never meets a closed switch
+XMCLS NCL SHAREB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; in series, off while SHARE is high
 
 * wiring, estimates
 CWVBUF VBUF VSS 30f ; estimate, VBUF runs from x_buf to the sample switch

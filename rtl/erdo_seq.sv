@@ -1,9 +1,9 @@
 // Erdo refresh sequencer.
 //
 // A count of clk runs from 0 to 327 and wraps. Each regular frame wakes the
-// core (EN) for counts 0 to 2, closes SAMP for count 1, and closes SHARE for
-// the second half of count 2. PD is
-// the asynchronous reset: it holds the count at 0 and sets FIRST, and when it
+// core (EN) for counts 0 to 2, closes SAMP from the start of count 1 to the
+// middle of count 2, and closes SHARE for the first half of count 3, with the
+// core asleep again. PD is the asynchronous reset: it holds the count at 0 and sets FIRST, and when it
 // falls, EN rises at once and a longer first refresh follows (SAMP closes at
 // E2, SHARE half a cycle later, SAMP opens at E5, and SHARE, EN and FIRST fall
 // at E6). To keep the clock load small, only the lowest count bit and one
@@ -34,6 +34,7 @@ module erdo_seq (
     logic       en_reg;
     logic       samp_first;
     logic       samp_window;
+    logic       samp_late;
     logic       share_window;
     logic       share_late;
 
@@ -100,33 +101,41 @@ module erdo_seq (
             first        <= first && count_next != 4'd6;
             en_reg       <= !first && count_next <= 4'd2;
             samp_first   <= first && count_next >= 4'd2 && count_next <= 4'd4;
-            samp_window  <= !first && count_next == 4'd1;
-            share_window <= first ? (count_next >= 4'd2 && count_next <= 4'd5) : count_next == 4'd2;
+            samp_window  <= !first && (count_next == 4'd1 || count_next == 4'd2);
+            share_window <= first ? (count_next >= 4'd2 && count_next <= 4'd5) : count_next == 4'd3;
         end
     end
 
-    // Falling-edge copy of the share window. The wake clock's falling edges
-    // are those of clk in counts 0 to 8, which holds every edge where it
-    // changes.
+    // Falling-edge flops: the share window's copy, and the end of the regular
+    // sample in the middle of count 2. The wake clock's falling edges are those
+    // of clk in counts 0 to 8, which holds every edge where they change.
     always_ff @(negedge wake_clk or posedge pd) begin
-        if (pd)
+        if (pd) begin
+            samp_late  <= 1'b0;
             share_late <= 1'b0;
-        else
+        end else begin
+            samp_late  <= samp_window && position == 4'd2;
             share_late <= share_window;
+        end
     end
 
-    // A regular SAMP closes a whole cycle after EN rises, once the core has
-    // come out of its start, because Cs follows VBUF through erdo_sh's filter
-    // and would keep a trace of the start. The SHARE AND pairs a rising-edge
-    // flop with its falling-edge copy, which never switch on the same edge, and
-    // the two SAMP terms are flops that are never high in the same cycle, so
-    // nothing can glitch.
+    // A regular SAMP closes a whole cycle after EN rises and stays closed to
+    // the middle of count 2, because Cs follows VBUF through erdo_sh's filter
+    // and the core can take most of two cycles to come out of its start (fast
+    // and cold). SHARE follows for the first half of count 3, as EN falls,
+    // while erdo_core holds its VBUF clamp off. A first-refresh SHARE closes on
+    // a falling edge and opens on a rising one, a regular SHARE the other way
+    // round, so FIRST picks the share window's copy or its inverse. Each AND
+    // pairs a rising-edge flop with a falling-edge flop, which never switch on
+    // the same edge, and the two SAMP terms are never high in the same cycle.
+    // FIRST falls only at E6, together with the share window, when the
+    // window's copy is high and SHARE goes low whichever switches first.
     // The FIRST term of EN is a flop gated by the PD pin alone, which lets the
     // core start at the release without waiting for clk. PD reaches that AND
     // through one gate but sets FIRST through a flop, so as PD rises the AND
     // sees PD first and EN does not pulse.
-    assign samp  = samp_first | samp_window;
-    assign share = share_window & share_late;
+    assign samp  = samp_first | (samp_window & ~samp_late);
+    assign share = share_window & (first ~^ share_late);
     assign en    = en_reg | (first & ~pd);
 
 endmodule

@@ -266,6 +266,19 @@ def plot_first_refresh(signals, out):
     plt.close(figure)
 
 
+def awake_current_ua(signals):
+    """Mean supply current over the third regular frame's three awake cycles."""
+    time, (current, *_) = signals
+    start = T_CLOCK + 983 * PERIOD
+    awake = (time >= start) & (time <= start + 3 * PERIOD)
+    if awake.sum() < 10:
+        raise DatasheetError("the power bench's waveform does not cover the third regular wake")
+    import numpy as np
+
+    charge = np.trapezoid(current[awake], time[awake])
+    return float(-charge / (time[awake][-1] - time[awake][0])) * 1e6
+
+
 def plot_supply_current(signals, out):
     import numpy as np
 
@@ -330,6 +343,8 @@ def main(argv=None):
     plot_noise(run, out)
 
     analog = rows["iavg"][0][1]
+    power = printed(command_log(run, "erdo", "power", "tt"))
+    awake = awake_current_ua(signals)
     fields = {
         "commit": arguments.commit,
         "characteristics": characteristics_table(rows, limits),
@@ -344,6 +359,8 @@ def main(argv=None):
         "noise_tt": f"{noise['tt']['held_uv']:.0f}",
         "noise_worst": f"{max(values['held_uv'] for values in noise.values()):.0f}",
         "model_worst": f"{max(values['vref_err_mv'] for values in model.values()):.2f}",
+        "awake_ua": f"{awake:.1f}",
+        "sleep_na": f"{power['isleep_na']:.2f}",
         "dip_pct": f"{max(value for _, value, _, _ in rows['pd_dip']):.3f}",
     }
     template = (ROOT / "doc" / "datasheet.in.md").read_text()

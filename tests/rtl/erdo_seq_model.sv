@@ -43,7 +43,8 @@ module erdo_seq_model (
             case (cycles % FRAME)
                 0:       {en, samp, share} = 3'b100;
                 1:       {en, samp, share} = 3'b110;
-                2:       {en, samp, share} = second_half ? 3'b101 : 3'b100;
+                2:       {en, samp, share} = second_half ? 3'b100 : 3'b110;
+                3:       {en, samp, share} = second_half ? 3'b000 : 3'b001;
                 default: {en, samp, share} = 3'b000;
             endcase
     end

@@ -48,19 +48,27 @@ blocks are schematics.
 | erdo_bgr | `netlist/erdo_bgr.spice`, `layout/erdo_bgr.tcl` | Banba core: Q1 and eight Q2, R1 : R2A : R2B : R3 = 8 : 76 : 76 : 37 strips of 14.48 um, three mirror branches of four pfets in series, a start-up that feeds VA until VB shows the core running, VG pulled to VDD in sleep |
 | erdo_amp | `netlist/erdo_amp.spice` | x_amp, the bandgap's two-stage Miller amplifier, with a degenerated pfet_01v8_lvt pair and a 1.35 pF Miller capacitor |
 | erdo_ota | `netlist/erdo_ota.spice` | x_buf, a one-stage OTA in unity gain on VBUF, 28-unit tail (1.1 uA at ss) |
-| erdo_sh | `netlist/erdo_sh.spice`, `layout/erdo_sh.tcl` | sample and share transmission gates, Cs (2 pF) and Ch (10 pF) on one MIM array |
+| erdo_sh | `netlist/erdo_sh.spice`, `layout/erdo_sh.tcl` | sample and share transmission gates, Cs (2 pF) and Ch (10 pF) on one MIM array, a 2.4 MOhm filter ahead of the sample switch and its bypass gate on SHARE |
 | erdo_core | `netlist/erdo_core.spice` | the macro: leaves, kit interface buffers, VBUF clamp, sequencer in d_cosim |
-| erdo_seq | `rtl/erdo_seq.sv` | 328-cycle refresh counter with the first refresh after PD |
+| erdo_seq | `rtl/erdo_seq.sv`, `flow/` | 328-cycle refresh counter with the first refresh after PD, built for low clock activity, through the stock OpenROAD flow on sky130hd |
 
 Both amplifier cells float their output while EN is low. erdo_bgr pulls VG to VDD in sleep, and
-erdo_core clamps VBUF to VSS only while EN is low. ngspice drops the temperature coefficient of
+erdo_core clamps VBUF to VSS only while EN and SHARE are both low. ngspice drops the temperature coefficient of
 res_xhigh_po, so every cell with that resistor takes a body-length factor, tc_res, which
 erdo_core passes in from `netlist/erdo_tc.spice` at the deck's temperature.
 
 erdo_bgr and erdo_sh are drawn by short Magic scripts from the kit's generators. `make` builds
-their GDS under `build/layout/`, and erdo_bgr's extraction is Magic's netlist with each
+their GDS under `build/layout/`, and each one's extraction is Magic's netlist with each
 resistor's strips merged into one kit device (`layout/merge_strips.py`), which is what the
 benches simulate.
+
+The sequencer's counter ripples through its three low bits, clocks its upper bits once in eight
+cycles and its output flops through the kit's clock gate only around a wake, so only one flop
+and the gate see every clock edge. `make flow` takes it through the stock OpenROAD flow
+(`flow/flow.sh`, `flow/config.mk`) at the kit's slow and fast corners with a 5% derate, and the
+flow bench reads the flow's own reports, runs the routed netlist in Icarus against the reference
+model and gives its power at tt from the activity of a gate-level run. The analog benches run
+the RTL in d_cosim.
 
 ![erdo_bgr layout](doc/erdo_bgr_layout.png)
 
@@ -72,10 +80,14 @@ PD is the macro's reset and must be high while VDD ramps. While PD is high the c
 0 and the core is off. When PD falls, EN rises at once and the first refresh drives Ch straight
 from the buffer. Calling the rising clock edges after the release E1, E2 and so on, SAMP closes
 at E2, SHARE on the falling edge after it, SAMP opens at E5, and SHARE and EN fall at E6.
-Regular frames follow. Each wakes the core at count 0, closes SAMP half a cycle later, so the
-VBUF clamp has let go before the sample switch conducts, opens SAMP at count 2 and shares Cs
-into Ch for the second half of count 2. Each frame keeps k = Ch/(Cs + Ch) = 0.845 of VREF's
-remaining error.
+Regular frames follow. Each wakes the core at count 0, closes SAMP from the start of count 1,
+once the core has come out of its start, to the middle of count 2, and shares Cs into Ch for
+the first half of count 3 as the core goes back to sleep. erdo_core clamps VBUF to VSS only
+once both EN and SHARE are low. Cs samples
+VBUF through erdo_sh's 2.4 MOhm filter, whose time constant of about 5 us on Cs limits the
+noise that the sample takes to about 30 kHz. In the first refresh SHARE closes while SAMP is
+still closed and its gate bypasses the filter, so the buffer drives Ch at its own rate. Each
+frame keeps k = Ch/(Cs + Ch) = 0.845 of VREF's remaining error.
 
 The held value that the benches report is the fixed point of that recursion, V∞, from VREF just
 before the first regular wake and just after its share, with the drift of a sleep measured over
@@ -135,14 +147,19 @@ The tests, as CI runs them (unit tests, then `signoff run` on every configuratio
 
     make test
 
-`.ci/run` installs what these use and runs `make test` from a clean build. Two targets run
+`.ci/run` installs what these use and runs `make test` from a clean build. Four targets run
 outside CI: `make crossings` runs each block's shortest bench at the crossings of the ranges and
-writes `doc/crossings.md`, and `make layout-plots` draws the layout pictures above.
+writes `doc/crossings.md`, `make layout-plots` draws the layout pictures above, `make flow` takes
+the sequencer through the OpenROAD flow on its own (the flow bench runs it within CI), and
+`make datasheet COMMIT=HASH` writes `doc/datasheet.md` and its plots from the run of `make test`
+in `build/signoff`, which must be the run of that commit.
 
 ## Tools
 
-The project needs ngspice with d_cosim and Icarus Verilog (ivlng), Magic, the SKY130 kit under
-`$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off command of this workplace.
+The project needs ngspice with d_cosim and Icarus Verilog (ivlng), Magic, Yosys and OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3
+with NumPy and SciPy (and Matplotlib for the datasheet's plots), and `signoff`, the sign-off
+command of this workplace.
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is in the pending list.
 

@@ -36,11 +36,13 @@ fall at E6. VREF is within 1% of its held value well before E4 at every corner.
 
 ![first refresh](erdo_first_refresh.png)
 
-Regular frames follow. Each wakes the core at count 0, samples the buffer onto Cs from the
-middle of count 0 to the end of count 1 and shares Cs into Ch for the second half of count 2.
-Each share keeps 0.85 of the remaining error on Ch, so a step in the bandgap's output reaches
-VREF with a time constant of about six frames (60 ms). The supply current over one frame is a
-pulse of about 3 uA for three clock cycles on a sleep current of about 0.2 nA.
+Regular frames follow. Each wakes the core at count 0, samples the buffer onto Cs through a
+2.4 MOhm filter from the start of count 1 to the middle of count 2, and shares Cs into Ch for
+the first half of count 3 as the core goes back to sleep. The filter's time constant of about
+5 us limits the noise that a sample takes from the core. Each share keeps 0.85 of the remaining
+error on Ch, so a step in the bandgap's output reaches VREF with a time constant of about six
+frames (60 ms). The supply current over one frame is a pulse of about {{awake_ua}} uA for three
+clock cycles on a sleep current of about {{sleep_na}} nA.
 
 ![supply current over one frame](erdo_supply_current.png)
 

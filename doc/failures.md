@@ -360,8 +360,25 @@ bandgap's start at ss, where VBG peaks at 1.32 V 20 us after the wake and VBUF s
 after about 35 us. VS ended the sample 6.8 mV above VBUF, the held value moved by the same, and
 the wake rows (10 ms, as V-infinity was no longer the first refresh's level) and the settle
 (49.2 us) failed at ss. 2.4 and 1.85 MOhm still failed the settle (48.0 and 46.2 us) and the
-smaller one lost the noise row at ff. A regular SAMP now closes for count 1 only, a whole cycle
-after EN rises, and the filter is 2.4 MOhm.
+smaller one lost the noise row at ff. With a 2.4 MOhm filter, SAMP for count 1 alone held at
+ss, but the model bench found the held value 4 mV low at ff and 0 C (0.5959 V against 0.5999 V
+before the filter). There the core starts, overshoots to 1.6 V, falls back to zero current and
+starts again, and VBUF settles only about 58 us after the wake, 3 us before count 1 ended, so Cs
+behind the filter could not follow it (a point deck with VBUF and VS saved). A regular SAMP now
+closes a whole cycle after EN rises and opens in the middle of count 2, so Cs has about 18 us,
+four time constants, after the latest settle. The restart itself is a weakness of the start-up
+at fast and cold, which no row judges; it is listed in `signoff/pending`.
+
+## The VBUF clamp kicked Cs just before the share
+
+With the share moved after EN falls, the held value came out 0.5 to 0.9 mV low at every corner
+(refresh bench, model bench at ff). At EN's fall the clamp pulled VBUF, and through the filter
+the node VBUF_F, from 0.6 V to 0 V, and the wiring between VBUF_F's column and VS's in the drawn
+erdo_sh (a few fF) kicked VS down by 1 mV just before Cs shared into Ch (a point deck at ff and
+70 C with VBUF, VBUF_F and VS saved). The share now takes the first half of count 3, as EN
+falls, and erdo_core's clamp has a second nfet in series, gated by SHARE's inverse, so VBUF
+floats at its last level through the share and is clamped only once SHARE opens. The model
+bench at ff then agreed within 0.14 mV.
 
 ## A minimum bypass slowed the first refresh from VDD
 
