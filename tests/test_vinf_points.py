@@ -89,7 +89,8 @@ class Command(unittest.TestCase):
                         lines.index(f".include {self.folder / 'cells.spice'}"))
         self.assertNotIn("netlist/erdo_", deck)
         self.assertNotIn("../netlist/erdo_core.spice", deck)
-        self.assertIn("print v_prev v_last cs ch > frames.txt", deck)
+        self.assertIn(".param start_level=0", lines)
+        self.assertIn("wrdata vref.txt v(vref)", lines)
         kit = (point / "kit_cells.spice").read_text()
         self.assertIn(".subckt sky130_fd_sc_hd__buf_1 ", kit)
         self.assertNotIn("buf_16", kit)
@@ -98,6 +99,16 @@ class Command(unittest.TestCase):
         self.assertIn(".param tc_res_kit = 1", core)
         self.assertNotIn(".include erdo_tc.spice", core)
         self.assertTrue((point / "cosim.vvp").is_symlink())
+
+    def good_point(self):
+        """A point folder from a good run, whose frames.txt and vref.txt a later run must not read."""
+        done, _ = self.run_bench("tempco")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        kept = self.folder / "kept"
+        shutil.copytree(self.run_folder / "t40c", kept)
+        shutil.rmtree(self.run_folder)
+        self.run_folder.mkdir()
+        return kept
 
     def assert_fails(self, done, figures):
         self.assertNotEqual(done.returncode, 0)
@@ -109,7 +120,7 @@ class Command(unittest.TestCase):
 
     def test_stale_frames_are_not_read(self):
         (self.run_folder / "t40c").mkdir()
-        (self.run_folder / "t40c" / "frames.txt").write_text("v_prev = 0.6\nv_last = 0.6\ncs = 2e-12\nch = 1e-11\n")
+        shutil.copytree(self.good_point(), self.run_folder / "t40c", dirs_exist_ok=True)
         self.assert_fails(*self.run_bench("tempco", FAKE_NGSPICE="missing"))
 
     def test_garbled_frames_fail(self):

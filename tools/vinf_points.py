@@ -6,9 +6,11 @@
 A command bench of signoff/erdo.toml: signoff gives the corner's header and the netlists of the
 bench's cells, every leaf of erdo_core and extracted where drawn, in $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. The kit's interface cells come from the kit's own netlist, and erdo_core with
-its cosim image linked into each point's folder. Each point's deck is the header, the cells, erdo_core,
-the fixture of benches/erdo_bench.inc and the body benches/vinf_point.inc. Any failed run, error
-line or missing value fails the bench (exit 1).
+its cosim image linked into each point's folder. Each point's deck is the header, the cells,
+erdo_core, the fixture of benches/erdo_bench.inc and the refresh bench's body,
+benches/refresh_run.inc, from Ch at 0 V, and each point's held VREF is the refresh bench's
+(erdo.heldref.refresh_figures). Any failed run, error line or missing value fails the bench
+(exit 1).
 """
 
 import os
@@ -20,7 +22,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from erdo.heldref import box_tempco_ppm, fixed_point, read_values, share_ratio, spread_mv  # noqa: E402
+from erdo.heldref import box_tempco_ppm, refresh_figures, spread_mv  # noqa: E402
 
 LEAVES = ["erdo_bias", "erdo_ota", "erdo_amp", "erdo_bgr", "erdo_sh"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
@@ -103,18 +105,16 @@ def run_point(label, temp, vdd, shared):
     os.symlink(os.path.join(ROOT, COSIM), link)
     with open(os.path.join(folder, "point.sp"), "w") as handle:
         handle.write(point_deck(label, temp, vdd, shared))
-    frames = os.path.join(folder, "frames.txt")
-    if os.path.exists(frames):
-        os.remove(frames)
+    for stale in ("frames.txt", "vref.txt"):
+        if os.path.exists(os.path.join(folder, stale)):
+            os.remove(os.path.join(folder, stale))
     with open(os.path.join(folder, "point.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = open(os.path.join(folder, "point.log")).read()
     errors = [line for line in text.splitlines() if ERROR.search(line)]
     if result.returncode != 0 or errors:
         raise RuntimeError(f"{label}: ngspice exit {result.returncode}; " + "; ".join(errors[:3]))
-    values = read_values(frames, ["v_prev", "v_last", "cs", "ch"])
-    k = share_ratio(values["cs"], values["ch"])
-    return fixed_point(values["v_prev"], values["v_last"], k)
+    return refresh_figures(folder)["vref_v"]
 
 
 def shared_parts():
@@ -126,7 +126,7 @@ def shared_parts():
         "kit": kit_cells(),
         "core": core_text(),
         "fixture": fixture_text(),
-        "body": open(os.path.join(ROOT, "benches/vinf_point.inc")).read(),
+        "body": ".param start_level=0\n" + open(os.path.join(ROOT, "benches/refresh_run.inc")).read() + ".end\n",
     }
 
 
