@@ -33,7 +33,7 @@ CHARACTERISTICS = [
     ("Held VREF", "every corner, 40 mismatch samples each", ["vref", "vref_mc"], "circuit", 4),
     ("Box tempco, 0 to 70 C", "each corner's process and supply", ["tempco"], "circuit", 3),
     ("Line regulation, 1.62 to 1.98 V", "each corner's process and temperature", ["line"], "circuit", 3),
-    ("Steady held shift", "70 C, ff", ["shift"], "circuit", 3),
+    ("Steady held shift", "70 C, ff", ["shift"], "extracted", 3),
     ("Average supply current, analog", "1.8 V, 27 C, tt", ["iavg"], "circuit", 3),
     ("Wake time after E1", "every corner, 40 mismatch samples each", ["wake", "wake_mc"], "circuit", 3),
     ("Wake time, Ch starting at VDD", "every corner", ["wake_high"], "circuit", 3),
@@ -41,7 +41,7 @@ CHARACTERISTICS = [
     ("Wake time, release 5 ns after an edge", "from that edge, Ch at VDD", ["wake_late_high"], "circuit", 3),
     ("First-refresh overshoot", "Ch from 0 V, 40 mismatch samples each", ["overshoot", "overshoot_mc"], "circuit", 3),
     ("First-refresh dip", "Ch from VDD", ["overshoot_high"], "circuit", 3),
-    ("Buffer settling", "every wake of the start bench", ["settle"], "circuit", 3),
+    ("Buffer settling", "regular wakes of the start bench", ["settle"], "circuit", 3),
     ("VREF move in a short power-down", "1 us and 100 us, in sleep and in a share", ["pd_dip"], "circuit", 3),
     ("Missed wakes", "supply ramp, long power-down, regular wakes", ["startup"], "circuit", 3),
     ("Bandgap loop phase margin", "every corner", ["pm_bgr"], "circuit", 3),
@@ -52,6 +52,7 @@ CHARACTERISTICS = [
     ("Sequencer setup slack", "slow and fast, 5% derate", ["logic_setup"], "routed", 4),
     ("Sequencer hold slack", "slow and fast, 5% derate", ["logic_hold"], "routed", 4),
     ("Sequencer routing violations", "stock flow", ["logic_route"], "routed", 3),
+    ("Sequencer supply current", "32.768 kHz, 1.8 V, tt", ["seq_current"], "routed", 3),
 ]
 SOURCES = {
     "circuit": "transistors, erdo_bgr and erdo_sh extracted",
@@ -93,7 +94,7 @@ def span(rows, names):
             raise DatasheetError(f"row {name} has no values in this run")
         points += rows[name]
     values = [value for _, value, _, _ in points]
-    nominal = [value for where, value, _, _ in points if where == "tt"]
+    nominal = [value for where, value, _, _ in points if where.split()[0] == "tt" and "sample" not in where]
     return min(values), (nominal[0] if nominal else None), max(values), points[0][2]
 
 
@@ -280,15 +281,19 @@ def awake_current_ua(signals):
 
 
 def plot_supply_current(signals, out):
+    """Supply current over the third regular frame, averaged over each clock cycle."""
     import numpy as np
 
     time, (current, *_) = signals
     start = T_CLOCK + 983 * PERIOD - 0.2e-6
-    window = (time >= start) & (time <= start + 328 * PERIOD)
+    edges = start + np.arange(328 + 1) * PERIOD
+    charge = np.interp(edges, time, np.concatenate([[0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)]))
+    mean = -np.diff(charge) / PERIOD
     plt, figure, axes = new_figure()
-    axes.semilogy((time[window] - start) * 1e3, np.maximum(-current[window], 1e-12) * 1e9)
+    axes.step((edges[:-1] - start) * 1e3, np.maximum(mean, 1e-12) * 1e9, where="post")
+    axes.set_yscale("log")
     axes.set_xlabel("time in the frame (ms)")
-    axes.set_ylabel("supply current (nA)")
+    axes.set_ylabel("supply current, cycle mean (nA)")
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "erdo_supply_current.png")
@@ -352,6 +357,7 @@ def main(argv=None):
         "seq_na": f"{flow['seq_current_na']:.1f}",
         "total_na": f"{analog + flow['seq_current_na']:.1f}",
         "recovery_ns": f"{flow['pd_recovery_ns']:.2f}",
+        "removal_ns": f"{flow['pd_removal_ns']:.2f}",
         "setup_ns": f"{flow['setup_ns']:.1f}",
         "hold_ns": f"{flow['hold_ns']:.3f}",
         "bgr_area": f"{rows['erdo_bgr_area'][0][1]:,.0f}",

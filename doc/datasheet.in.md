@@ -32,7 +32,9 @@ While PD is high the core is off, the count is held at 0 and VREF floats on Ch. 
 EN rises at once and the first refresh drives Ch straight from the buffer. Calling the rising
 CLK edges after the release E1, E2 and so on, SAMP closes at E2 and SHARE half a cycle later,
 so the buffer drives Cs and Ch together for three cycles. SAMP opens at E5, and SHARE and EN
-fall at E6. VREF is within 1% of its held value well before E4 at every corner.
+fall at E6. VREF is within 1% of its held value before E4 at every corner. The plot shows the
+power bench's release at tt, where the supply ramp has left Ch near 0.1 V; SHARE's closing
+first lifts VREF by Cs's charge.
 
 ![first refresh](erdo_first_refresh.png)
 
@@ -77,12 +79,15 @@ PD is the macro's reset. Hold it high while VDD ramps, for example from the chip
 reset, because the sequencer starts from an unknown state otherwise.
 
 PD must fall at least {{recovery_ns}} ns before the CLK edge that is to count as E1 (the
-recovery time of the sequencer's flops at the slow corner). A release closer to an edge than
-that may or may not be counted, and E1 is then the next edge. The wake time measured from a
+recovery time of the sequencer's flops at the slow corner, with PD's and the clock's paths), and
+at least {{removal_ns}} ns after an edge that is not to count. A release between the two may or
+may not be counted, and E1 is then the next edge. The wake time measured from a
 release 5 ns after an edge, with E1 one cycle later, is in the table above and stays within
 100 us of that edge.
 
-VREF is a capacitor between refreshes, so it may drive only a gate. Any DC current I drains Ch
+VREF is a capacitor between refreshes, so it may drive only a gate. The benches load it with
+1.00 pF of pfet gate, the specification's load, and a larger gate load only makes Ch larger,
+which slows the first refresh (the wake time) and lowers kT/C. Any DC current I drains Ch
 during the 10 ms sleep and leaves a steady shift of about I·10 ms/Cs on the held value, so
 1 pA costs 5 mV. A switched-capacitor load takes charge from Ch at each conversion: a 100 fF
 sampling capacitor pulls VREF down by about 1% at once, and the refreshes restore it only over
@@ -104,6 +109,7 @@ and a ring of dummies, the resistor strips interleaved with end dummies, and the
 
 ![erdo_bgr layout](erdo_bgr_layout.png)
 
-erdo_sh ({{sh_area}} um²): the MIM array of Cs and Ch and the switches with their inverters.
+erdo_sh ({{sh_area}} um²): the MIM array of Cs and Ch, the switches with their inverters, and
+the sample filter's 20 strips at the right.
 
 ![erdo_sh layout](erdo_sh_layout.png)
