@@ -22,6 +22,7 @@ BENCHES = [
 CROSSINGS = [
     ("ss_70c_1v62", "ss, 1.62 V, 70 C, high R and C"),
     ("ff_0c_1v62", "ff, 1.62 V, 0 C, low R and C"),
+    ("ff_0c_1v98", "ff, 1.98 V, 0 C, low R and C"),
     ("ss_0c_1v98", "ss, 1.98 V, 0 C, high R and C"),
     ("ss_low_rc", "ss, 1.62 V, 0 C, low R and C"),
     ("ff_high_rc", "ff, 1.98 V, 70 C, high R and C"),

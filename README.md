@@ -95,46 +95,64 @@ the first sleep and Cs and Ch measured by charge steps in the same run (`erdo/he
 
 ## Results
 
-Figures from the CI run of commit 65a72e5 (`signoff run signoff/erdo.toml`, whose table is
-`build/signoff/erdo/spec/table.md`) at the three corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
+Figures from the CI run of commit a29805f (`make test`, whose tables are
+`build/signoff/*/spec/table.md`) at the three corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 resistors and capacitors) and ff (1.98 V, 70 C, low resistors and capacitors). erdo_bgr and
 erdo_sh are simulated as their extracted layouts, the other blocks as schematics with estimated
-wire loads, and no figure comes from the model yet.
+wire loads, and the sequencer as RTL in d_cosim. The noise and the model's agreement come from
+the Python model, the sequencer's rows from its routed netlist. `doc/datasheet.md` gives the
+same run as a datasheet with its curves. Every row is met, and `signoff run` ends SIGNOFF PASS
+on all three configurations.
 
 | figure | tt | worst corner | limit | source |
 |---|---|---|---|---|
-| average current (power.iavg_na) | 40.6 nA | | 50 nA | schematic and extracted |
-| held VREF (refresh.vref_v) | 0.6006 V | 0.6001 to 0.6006 V | 0.570 to 0.630 V | schematic and extracted |
-| held VREF, 40 mismatch samples a corner | sigma 8.2 mV | 0.5884 to 0.6230 V (ff) | 0.570 to 0.630 V | schematic and extracted |
-| box tempco, 0 to 70 C (tempco.ppm_c) | 19.0 ppm/C | 19.0 ppm/C (tt) | 80 ppm/C (40 stretch) | schematic and extracted |
-| line, 1.62 to 1.98 V (line.dv_mv) | 0.38 mV | 0.58 mV (ss) | 3 mV | schematic and extracted |
+| average current, analog (power.iavg_na) | 40.4 nA | | 50 nA | transistors |
+| sequencer current (flow.seq_current_na) | 5.1 nA | | 10 nA (plan's budget) | routed netlist, tt Liberty |
+| analog and sequencer together (goal total_current_na) | 45.5 nA | | 50 nA | both above |
+| held VREF (refresh.vref_v) | 0.6005 V | 0.5999 to 0.6005 V | 0.570 to 0.630 V | transistors |
+| held VREF, 40 mismatch samples a corner | sigma 7.3 mV | 0.5852 to 0.6216 V | 0.570 to 0.630 V | transistors |
+| box tempco, 0 to 70 C (tempco.ppm_c) | 17.9 ppm/C | 24.0 ppm/C (ff) | 80 ppm/C (40 stretch) | transistors |
+| line, 1.62 to 1.98 V (line.dv_mv) | 0.39 mV | 0.84 mV (ss) | 3 mV | transistors |
 | held shift at 70 C (droop.shift_mv) | | 0.061 mV (ff) | 2 mV | extracted erdo_sh |
-| wake after E1 (refresh.wake_us) | 53.1 us | 57.3 us (ss) | 100 us | schematic and extracted |
-| wake, 40 mismatch samples a corner | | 72.1 us (ss) | 100 us | schematic and extracted |
-| wake from Ch at VDD (refresh_high.wake_us) | 57.9 us | 66.1 us (ss) | 100 us | schematic and extracted |
-| wake after a release 5 ns after an edge, from that edge | 83.6 us | 87.9 us (ss) | 100 us | schematic and extracted |
-| the same from Ch at VDD | 88.5 us | 96.6 us (ss) | 100 us | schematic and extracted |
-| first-refresh peak above the held value, 40 samples a corner | | 1.19% (ff) | 2% | schematic and extracted |
-| first-refresh dip below the held value from Ch at VDD | 0.14% | 0.47% (ff) | 2% | schematic and extracted |
-| missed wakes (start.missed) | 0 of 5 | 0 | 0 | schematic and extracted |
-| buffer settling (start.settle_us) | 34.9 us | 36.5 us (ss) | 45 us | schematic and extracted |
-| VREF move in short power-downs (start.dip_pct) | 0.006% | 0.010% (ff) | 1% | schematic and extracted |
-| bandgap loop margin (stab.pm_bgr_deg) | 65.7 deg | 64.3 deg (ff) | 45 deg | schematic and extracted |
-| buffer loop margin, worst load (stab.pm_buf_deg) | 56.9 deg | 55.0 deg (ff) | 45 deg | schematic and extracted |
+| held noise at 70 C (noise.held_uv) | 156 uV | 171 uV (ff) | 200 uV | model, an estimate |
+| model against transistors, 0 and 70 C (model.vref_err_mv) | 0.026 mV | 0.135 mV (ff) | 1.5 mV | model and transistors |
+| wake after E1 (refresh.wake_us) | 53.4 us | 57.1 us (ss) | 100 us | transistors |
+| wake, 40 mismatch samples a corner | | 61.2 us (ss) | 100 us | transistors |
+| wake from Ch at VDD (refresh_high.wake_us) | 57.4 us | 67.1 us (ss) | 100 us | transistors |
+| wake after a release 5 ns after an edge, from that edge | 83.9 us | 87.5 us (ss) | 100 us | transistors |
+| the same from Ch at VDD | 87.9 us | 97.6 us (ss) | 100 us | transistors |
+| first-refresh peak above the held value, 40 samples a corner | | 1.08% (ff) | 2% | transistors |
+| first-refresh dip below the held value from Ch at VDD | 0.09% | 0.47% (ff) | 2% | transistors |
+| missed wakes (start.missed) | 0 of 5 | 0 | 0 | transistors |
+| buffer settling (start.settle_us) | 34.6 us | 34.8 us (ss) | 45 us | transistors |
+| VREF move in short power-downs (start.dip_pct) | 0.024% | 0.033% (ff) | 1% | transistors |
+| bandgap loop margin (stab.pm_bgr_deg) | 65.7 deg | 64.3 deg (ff) | 45 deg | transistors |
+| buffer loop margin, worst load (stab.pm_buf_deg) | 60.1 deg | 58.0 deg (ff) | 45 deg | transistors |
 | restored resistor coefficient (res_tc, res_bgr) | 0.0015%, 0.0053% | 0.0060% (ss) | 0.05% | schematic; extracted erdo_bgr |
-| switch charge (sh_block.injection_fc) | 0.022 fC | 0.043 fC (ff) | 0.5 fC | extracted erdo_sh |
-| erdo_bgr and erdo_sh area | 13,518 um², 7,887 um² | | 15,000 um², 10,000 um² | layout |
+| switch charge (sh_block.injection_fc) | 0.028 fC | 0.080 fC (ff) | 0.5 fC | extracted erdo_sh |
+| x_buf input range above 0.630 V (ota_block.headroom_mv) | 377 mV | 126 mV (ss) | 0 mV | schematic |
+| erdo_bgr and erdo_sh area | 13,518 um², 9,181 um² | | 15,000 um², 10,000 um² | layout |
 | sequencer against its reference (seqbench) | 0 failures, 0 unknowns | | 0 | RTL |
+| routed sequencer against its reference, reset test | 0 failures, 0 unknowns | | 0 | routed netlist |
+| routing and antenna violations (flow.violations) | 0 | | 0 | stock OpenROAD flow |
+| setup and hold slack, slow and fast, 5% derate | 4.23 ns, 0.197 ns | | 0 ns | stock OpenROAD flow |
 
-The worst mismatch sample lies 7.0 mV inside the limit, short of the 10 mV aimed at, and the
-analog core's 40.6 nA leaves 9.4 nA of the current limit for the sequencer, whose own current
-waits for the flow. The noise,
-model and flow rows have no bench yet. These and the other open items are listed, with their
-reasons, in `signoff/pending`, which CI prints. The crossings of the ranges are in
-`doc/crossings.md`.
+The model takes its PNP law, resistor values and coefficient, mirror ratio, both amplifiers'
+offsets and the hold network's droop and switch charge from block benches at the corner
+(`tools/model_bench.py`, `erdo/model.py`) and meets the transistors' held VREF at 0 and 70 C
+within 0.14 mV. The held noise at ff is kT/Ch (21 uV), the core's white noise through the sample
+filter and the share recursion (166 uV) and its flicker noise from 0.1 Hz (37 uV), added as
+variances. The core's noise at VBUF is 1.76 mV rms there, and the filter leaves 0.58 mV of it on
+Cs. The points of the tempco, line and model benches run the refresh bench's deck at their own
+temperature or supply. The worst mismatch sample lies 8.4 mV inside the VREF limit, short of the
+10 mV aimed at, and a regular wake at ff and 0 C restarts once before it settles; both are listed,
+with their reasons, in `signoff/pending`, which CI prints. The crossings of the ranges are in
+`doc/crossings.md` (`make crossings` on commit a29805f): every block meets its rows there but for
+the settle at ff, 1.98 V and 0 C (57.0 us against 45 us), which is that restart.
 
-A refresh run takes about 25 s of CPU at tt, and that CI run took 78 CPU minutes (11 minutes on
-8 cores).
+A refresh run takes about 25 s of CPU at tt. That CI run, held to two cores, took 95.4 CPU
+minutes and 49 minutes; the same run on eight cores took 18.5 minutes and, with every core
+busy, 108 CPU minutes.
 
 ## Commands
 

@@ -385,3 +385,17 @@ bench at ff then agreed within 0.14 mV.
 The first bypass pair was of minimum width, and the first refresh from Ch at VDD pulls Ch down
 through it, the sample switch and the share switch in series. The wake after a late release took
 100.6 us at ss against 96.6 us before the filter. The pair is now four times as wide (97.6 us).
+
+## The model bench took CI over its CPU budget
+
+With the model bench and its planted fault added, a whole CI run took 114 CPU minutes on eight
+cores, over the 100 allowed. The held-VREF points of the tempco, line and model benches each ran
+a release, the first refresh and two regular frames (20 ms), while the refresh bench reaches the
+same fixed point from one regular frame and the sleep before it (10.7 ms). The points now run the
+refresh bench's own deck and take its held value (`erdo.heldref.refresh_figures`), so a point
+costs about 32 s instead of 48 s and the two benches agree by construction (line at tt, 1.8 V:
+0.60047 V, as the refresh bench). The model bench compares at 0 and 70 C, its two dearest points,
+instead of 0, 35 and 70 C. A shorter largest time step in the sleeps was tried and dropped: at
+4 us it saved a fifth of a refresh run but moved the first-refresh overshoot from 0.14% to
+0.29%, and at 0.25 us the overshoot read 0.10%, so the figure carries a numerical spread of that
+order at the bench's 1 us.
