@@ -3,13 +3,13 @@
 // A count of clk runs from 0 to 327 and wraps. Each regular frame wakes the
 // core (EN) for counts 0 to 2, closes SAMP from the start of count 1 to the
 // middle of count 2, and closes SHARE for the first half of count 3, with the
-// core asleep again. PD is the asynchronous reset: it holds the count at 0 and sets FIRST, and when it
-// falls, EN rises at once and a longer first refresh follows (SAMP closes at
-// E2, SHARE half a cycle later, SAMP opens at E5, and SHARE, EN and FIRST fall
-// at E6). To keep the clock load small, only the lowest count bit and one
-// clock gate see every clk edge. The next two bits ripple, the upper bits are
-// clocked once in eight cycles and the wake flops only from count 327 to
-// count 7.
+// core asleep again. PD is the asynchronous reset: it holds the count at 0 and
+// sets FIRST, and when it falls, EN rises at once and a longer first refresh
+// follows (SAMP closes at E2, SHARE half a cycle later, SAMP opens at E5, and
+// SHARE, EN and FIRST fall at E6). To keep the clock load small, only the
+// lowest count bit and one clock gate see every clk edge. The next two bits
+// ripple, the upper bits are clocked once in eight cycles and the wake flops
+// only from count 327 to count 7.
 
 module erdo_seq (
     input  logic clk,

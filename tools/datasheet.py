@@ -213,13 +213,13 @@ def noise_density(run, corner):
 
 # plots
 
-def new_figure(height=3.2):
+def new_figure(height=3.2, **layout):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, height), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, height), dpi=100, **layout)
     return plt, figure, axes
 
 
@@ -250,9 +250,7 @@ def plot_first_refresh(signals, out):
     start = T_CLOCK - 1e-6
     window = (time >= start) & (time <= T_CLOCK + 8 * PERIOD)
     micro = (time[window] - start) * 1e6
-    plt, figure, axes = new_figure(4.0)
-    figure.clf()
-    top, bottom = figure.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    plt, figure, (top, bottom) = new_figure(4.0, nrows=2, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     top.plot(micro, vref[window] * 1e3, color="tab:blue")
     top.set_ylabel("VREF (mV)")
     top.grid(True, alpha=0.3)

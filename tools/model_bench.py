@@ -21,9 +21,7 @@ import os
 # one thread for numpy's linear algebra too, as for every ngspice run
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
-import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -42,7 +40,6 @@ PNP_WINDOW_A = (3e-9, 1e-6)
 WORKERS = 2
 PARAMS_FILE = "model_params.txt"
 CURVE_FILE = "model_curve.csv"
-ERROR = re.compile(r"error|fatal|abort|timestep too small|cannot|can't|unable|not found", re.I)
 SENTINEL = 1e29
 HOLD_NAMES = ["cs_f", "ch_f", "droop_v", "sample_charge_c", "share_charge_c"]
 
@@ -78,12 +75,7 @@ def run_block(name, params, control=()):
     lines.append(open(os.path.join(ROOT, "benches", f"{name}.inc")).read())
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write("\n".join(lines))
-    with open(os.path.join(folder, "deck.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = open(os.path.join(folder, "deck.log")).read()
-    errors = [line for line in text.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{name}: ngspice exit {result.returncode}; " + "; ".join(errors[:3]))
+    vinf_points.run_ngspice(folder, "deck", name)
     return folder
 
 

@@ -108,13 +108,18 @@ def run_point(label, temp, vdd, shared):
     for stale in ("frames.txt", "vref.txt"):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
-    with open(os.path.join(folder, "point.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = open(os.path.join(folder, "point.log")).read()
-    errors = [line for line in text.splitlines() if ERROR.search(line)]
+    run_ngspice(folder, "point", label)
+    return refresh_figures(folder)["vref_v"]
+
+
+def run_ngspice(folder, deck, label):
+    """ngspice -b on deck.sp in folder, its log in deck.log; any exit code or error line fails."""
+    log_path = os.path.join(folder, f"{deck}.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    errors = [line for line in open(log_path).read().splitlines() if ERROR.search(line)]
     if result.returncode != 0 or errors:
         raise RuntimeError(f"{label}: ngspice exit {result.returncode}; " + "; ".join(errors[:3]))
-    return refresh_figures(folder)["vref_v"]
 
 
 def shared_parts():
