@@ -44,7 +44,8 @@ the first half of count 3 as the core goes back to sleep. The filter's time cons
 5 us limits the noise that a sample takes from the core. Each share keeps 0.85 of the remaining
 error on Ch, so a step in the bandgap's output reaches VREF with a time constant of about six
 frames (60 ms). The supply current over one frame is a pulse of about 4.3 uA for three
-clock cycles on a sleep current of about 0.20 nA.
+clock cycles. Between pulses the macro draws its leakage and the charge that its CLK input
+buffer takes at each clock edge.
 
 ![supply current over one frame](erdo_supply_current.png)
 
@@ -106,8 +107,10 @@ PD must fall at least 0.77 ns before the CLK edge that is to count as E1 (the
 recovery time of the sequencer's flops at the slow corner, with PD's and the clock's paths), and
 at least 2.78 ns after an edge that is not to count. A release between the two may or
 may not be counted, and E1 is then the next edge. The wake time measured from a
-release 5 ns after an edge, with E1 one cycle later, is in the table above and stays within
-100 us of that edge.
+release 5 ns after an edge, with E1 one cycle later, is in the table above. At the three
+corners without mismatch it stays within 100 us of that edge, but with mismatch at ss and Ch
+starting at VDD it can take longer, while the wake counted from E1 stays within the
+specification's 100 us.
 
 VREF is a capacitor between refreshes, so it may drive only a gate. The benches load it with
 1.00 pF of pfet gate, the specification's load, and a larger gate load only makes Ch larger,
