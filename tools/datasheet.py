@@ -346,7 +346,6 @@ def main(argv=None):
     plot_noise(run, out)
 
     analog = rows["iavg"][0][1]
-    power = printed(command_log(run, "erdo", "power", "tt"))
     awake = awake_current_ua(signals)
     fields = {
         "commit": arguments.commit,
@@ -364,7 +363,6 @@ def main(argv=None):
         "noise_worst": f"{max(values['held_uv'] for values in noise.values()):.0f}",
         "model_worst": f"{max(values['vref_err_mv'] for values in model.values()):.2f}",
         "awake_ua": f"{awake:.1f}",
-        "sleep_na": f"{power['isleep_na']:.2f}",
         "dip_pct": f"{max(value for _, value, _, _ in rows['pd_dip']):.3f}",
     }
     template = (ROOT / "doc" / "datasheet.in.md").read_text()
